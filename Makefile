@@ -1,0 +1,61 @@
+PYTHON ?= python3
+CONFIG := signoff/harvester.toml
+
+.PHONY: all setup build tables rtl cells test logic pytest signoff cycle topup lock clean
+
+all: build
+
+build: rtl cells
+
+setup:
+	if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make rsync; fi
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+
+rtl: build/rtl/controller_cosim.vvp build/rtl/controller_tb.vvp
+
+build/rtl/controller_cosim.vvp: rtl/controller.sv benches/controller_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/controller_tb.vvp: rtl/controller.sv tests/controller_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+cells: build/spice/sc_hd_cells.spice
+
+build/spice/sc_hd_cells.spice: tools/sc_hd_cells.py
+	$(PYTHON) tools/sc_hd_cells.py $@
+
+tables:
+	$(PYTHON) tools/tables.py --out build/tables
+
+logic: build/rtl/controller_tb.vvp
+	vvp -n $< | tee build/rtl/controller_tb.log
+	grep -q '^[0-9]* passed, 0 failed' build/rtl/controller_tb.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: build pytest logic signoff
+
+signoff: build
+	@cat signoff/pending
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+cycle: build
+	signoff sim $(CONFIG) cycle --corner tt
+
+topup: build
+	signoff sim $(CONFIG) topup --corner tt
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

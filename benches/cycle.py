@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Whole-cycle bench: an empty first cycle from the VBAT ramp, then the measured second cycle."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import harvester_bench as bench  # noqa: E402
+import measure  # noqa: E402
+
+MID_CODE = 16
+
+
+def main():
+    start = time.process_time()
+    corner = bench.Corner.from_environment()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # PREDICTION
+    # The load is the upper code of the settled pair. The empty first cycle
+    # overshoots and steps it down, so the measured cycle runs at the lower code.
+    first = bench.topup_run(corner, MID_CODE, workdir)
+    guess = measure.predict_code(MID_CODE, first["vc_final"], first["vbat"])
+    second = bench.topup_run(corner, guess, workdir)
+    load = measure.predict_code(guess, second["vc_final"], second["vbat"])
+    print(f"# prediction: code {MID_CODE} gave {first['vc_final']:.4f} V, code {guess} gave "
+          f"{second['vc_final']:.4f} V, load {load}")
+
+    # CYCLES
+    table, tops, mins, cpu_cycle = bench.cycle_run(corner, load, workdir)
+    empty = bench.cycle_figures(table, corner, tops[0], tops[1], mins[0])
+    measured = bench.cycle_figures(table, corner, tops[1], tops[2], mins[1])
+
+    for name in ("harvest_pct", "net_gain_nj", "control_current_na", "topup_nj", "returned_nj"):
+        print(f"first_cycle_{name} = {empty[name]:.4f}")
+    print(f"loaded_code = {load}")
+    print(f"vc_final_v = {measured['vc_final']:.4f}")
+    print(f"vc_final_error_mv = {1e3 * (measured['vc_final'] - measured['vbat']):.2f}")
+    for name in ("topup_nj", "returned_nj", "control_nj"):
+        print(f"{name} = {measured[name]:.4f}")
+    print(f"harvest_pct = {measured['harvest_pct']:.2f}")
+    print(f"control_current_na = {measured['control_current_na']:.2f}")
+    print(f"net_gain_nj = {measured['net_gain_nj']:.4f}")
+    cpu = time.process_time() - start + first["cpu_s"] + second["cpu_s"] + cpu_cycle
+    print(f"cpu_cycle_s = {cpu_cycle:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"cycle: {error}")

@@ -1,0 +1,292 @@
+"""Whole-macro runs of the harvester in ngspice, for the topup and cycle benches."""
+
+import os
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 1.3e3          # vibration period
+CMAX, CMIN = 391.4e-12, 100e-12
+CP = 4e-12                  # pad and macro capacitance on VC
+TOPUP_START = 210e-6        # after the bias start-up limit of 200 us
+TOPUP_END = 215e-6
+CYCLE_START = 220e-6        # first CVAR maximum of a cycle run
+PACE_STEP = 0.5e-9          # longest time step while a top-up runs
+PACE_LENGTH = 1.2e-6
+TAP_SETTLED = 140e-9        # after WAKE, the slowest tap settling (ss, code 0)
+RESET_RELEASE = 15e-6
+REMNANT_START = 11e-6       # after the 10 us VBAT ramp
+
+VECTORS = {
+    "vc": "v(vc_pkg)",
+    "vc_pin": "v(vc_pin)",
+    "sw": "v(sw_pin)",
+    "vbat": "v(vbat_pin)",
+    "i_bat": "i(vi_bat)",
+    "i_ctl": "i(vi_ctl)",
+    "i_logic": "i(vi_logic)",
+    "i_cvar": "i(v.xcvar.vsense)",
+    "i_lx": "i(l.xlx.lx)",
+    "wake": "v(xdut.wake_h)",
+    "strobe": "v(xdut.strobe)",
+    "harvest": "v(xdut.harvest_h)",
+    "decision": "v(xdut.decision_h)",
+    "ready": "v(xdut.ready_h)",
+    "bias_ready": "v(xdut.bias_ready_h)",
+    "tap": "v(xdut.xenergize.tap)",
+    "code4": "v(code4)",
+    "code3": "v(code3)",
+    "code2": "v(code2)",
+    "code1": "v(code1)",
+    "code0": "v(code0)",
+}
+
+
+@dataclass
+class Corner:
+    vdd: float
+    vlogic: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]))
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def pulses(times, vlogic, width=1e-6, edge=1e-9):
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t:.9g} 0", f"{t + edge:.9g} {vlogic}", f"{t + width:.9g} {vlogic}",
+                   f"{t + width + edge:.9g} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def level(value, vlogic):
+    return f"{vlogic if value else 0}"
+
+
+def pace(windows):
+    """PWL corners every PACE_STEP inside each window, which cap the time step there.
+
+    The sequencer's timers and the latch switch between two quiet stretches,
+    and without a cap ngspice stepped over the strobe edge in one 8 ns step
+    and let the latch settle to an arbitrary side.
+    """
+    points = ["0 0"]
+    for start in windows:
+        count = int(PACE_LENGTH / PACE_STEP)
+        points += [f"{start + k * PACE_STEP:.10g} {1e-3 * (k % 2)}" for k in range(count)]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax, data_file, stop_after=None):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    bits = [(code >> b) & 1 for b in (4, 3, 2, 1, 0)]
+    code_sources = "\n".join(
+        f"Vcode_in{4 - i} cin{4 - i}_src 0 {level(bit, corner.vlogic)}\n"
+        f"Rcode_in{4 - i} cin{4 - i}_src cin{4 - i} 1k"
+        for i, bit in enumerate(bits))
+    saves = " ".join(VECTORS.values())
+    if stop_after is None:
+        stop_lines = f"tran 10n {end:.9g} 0 100n"
+    else:
+        # end the run a fixed time after SH closes, to skip the idle harvest
+        stop_lines = "\n".join([
+            f"stop when v(xdut.harvest_h) > {corner.vdd / 2}",
+            f"tran 10n {end:.9g} 0 100n",
+            f"let stop_time = time[length(time) - 1] + {stop_after}",
+            "delete all",
+            "stop when time > $&stop_time",
+            "resume",
+        ])
+    return f"""harvester whole-macro run at code {code}
+.include {header}
+.include {netlist}
+.include {ROOT}/build/spice/sc_hd_cells.spice
+.include {ROOT}/spice/harvester.spice
+.include {ROOT}/benches/offchip.spice
+.model controller_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/controller_cosim.vvp"]
+
+* CELL AND RAILS
+Xcell bat 0 cell vfinal={corner.vdd}
+Vi_bat bat vbat_pin 0
+Vi_ctl bat vbat_ctl_pin 0
+Vlogic_src vlogic_src 0 PWL(0 0 10u {corner.vlogic})
+Rlogic vlogic_src vlogic 0.5
+Clogic vlogic 0 100n
+Vi_logic vlogic vlogic_pin 0
+
+* INDUCTOR AND CVAR
+Xbond_sw sw_pin sw_pkg 0 bondwire
+Xbond_vc vc_pin vc_pkg 0 bondwire
+Xlx sw_pkg vc_pkg inductor
+Xcvar vc_pkg 0 cvar cmax={CMAX} cmin={CMIN} freq={cvar_freq} tmax={cvar_tmax}
+.ic v(vc_pkg)=0 v(vc_pin)=0
+
+* REMNANT
+* The charge left by the last reset is put on CVAR after the VBAT ramp. Set at
+* t = 0, it would leak into the cell through SP's drain diode while VBAT is low.
+Iremnant 0 vc_pkg PWL(0 0 {REMNANT_START} 0 {REMNANT_START + 1e-9} {remnant / 1e-6} {REMNANT_START + 1e-6} {remnant / 1e-6} {REMNANT_START + 1e-6 + 1e-9} 0)
+
+* STEP CAP
+Vpace pace 0 {pace(top_times)}
+Rpace pace 0 1k
+
+* CONTROL PINS
+Vtop top_src 0 {pulses(top_times, corner.vlogic)}
+Rtop top_src top 1k
+Vmin min_src 0 {pulses(min_times, corner.vlogic)}
+Rmin min_src min 1k
+Vrst rst_src 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {corner.vlogic})
+Rrst rst_src rst 1k
+Vload load_src 0 {corner.vlogic}
+Rload load_src load 1k
+{code_sources}
+
+Xdut vbat_pin vbat_ctl_pin vlogic_pin 0 sw_pin vc_pin top min rst load
++ cin4 cin3 cin2 cin1 cin0 code4 code3 code2 code1 code0 harvester
+Ccode4 code4 0 1p
+Ccode3 code3 0 1p
+Ccode2 code2 0 1p
+Ccode1 code1 0 1p
+Ccode0 code0 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+{stop_lines}
+wrdata {data_file} {saves}
+.endc
+.end
+"""
+
+
+def simulate(text, workdir, name):
+    workdir = Path(workdir)
+    deck_path = workdir / f"{name}.sp"
+    data_path = workdir / f"{name}.txt"
+    deck_path.write_text(text.replace("DATA_FILE", str(data_path)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(workdir / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {deck_path}, see {name}.log")
+    return measure.load_table(data_path, list(VECTORS)), cpu
+
+
+def code_from_pins(table, t, vlogic):
+    bits = [measure.value_at(table["time"], table[f"code{b}"], t) > vlogic / 2 for b in (4, 3, 2, 1, 0)]
+    return sum(bit << (4 - i) for i, bit in enumerate(bits))
+
+
+def check_tap(table, t_wake, code):
+    """The energize tap must sit near its code once settled.
+
+    res_xhigh_po can fall into a false solution of hundreds of volts inside the
+    string when it is switched on. The run is then void, not a figure.
+    """
+    t = table["time"]
+    vbat = measure.value_at(t, table["vbat"], t_wake)
+    tap = measure.value_at(t, table["tap"], t_wake + TAP_SETTLED)
+    expected = vbat * (0.5 + measure.TAP_SPAN * code / measure.TAP_STEPS)
+    if abs(tap - expected) > 0.1 * vbat:
+        raise measure.MeasureError(f"tap at {tap:.3f} V for code {code}, expected {expected:.3f} V: "
+                                   "the string is in a false operating point")
+    return tap
+
+
+def topup_figures(table, corner, loaded_code):
+    """Figures of the first top-up of a run."""
+    t, half = table["time"], corner.vdd / 2
+    t_wake = measure.crossing(t, table["wake"], half, "rise")
+    check_tap(table, t_wake, loaded_code)
+    t_strobe = measure.crossing(t, table["strobe"], half, "rise", after=t_wake)
+    t_ready = measure.crossing(t, table["ready"], half, "rise", after=t_wake)
+    t_harvest = measure.crossing(t, table["harvest"], half, "rise", after=t_wake)
+    t_ready_fall = measure.crossing(t, table["ready"], half, "fall", after=t_ready)
+    vbat = measure.value_at(t, table["vbat"], t_strobe)
+    vc_strobe = measure.value_at(t, table["vc"], t_strobe)
+    vc_closing = measure.value_at(t, table["vc"], t_harvest)
+    vc_start = measure.value_at(t, table["vc"], t_wake)
+    delivered = measure.energy(t, table["vc"], table["i_cvar"], t_wake, t_strobe)
+    drawn = measure.energy(t, table["vbat"], table["i_bat"], t_wake, t_strobe)
+    if drawn <= 0:
+        raise measure.MeasureError("no battery energy drawn during the top-up")
+    window = (t >= t_wake) & (t <= t_strobe)
+    return {
+        "decision": measure.value_at(t, table["decision"], t_ready + 2e-9) > half,
+        "vbat": vbat,
+        "vc_start": vc_start,
+        "vc_final": vc_strobe,
+        "vc_closing": vc_closing,
+        "error_mv": 1e3 * measure.worst([vc_strobe - vbat, vc_closing - vbat]),
+        "sag_mv": 1e3 * (vc_strobe - vc_closing),
+        "efficiency_pct": 100 * delivered / drawn,
+        "delivered_nj": 1e9 * delivered,
+        "drawn_nj": 1e9 * drawn,
+        "peak_il_ma": 1e3 * float(abs(table["i_lx"][window]).max()),
+        "t_wake_us": 1e6 * t_wake,
+        "code_after": code_from_pins(table, t_ready_fall + 50e-9, corner.vlogic),
+        "loaded_code": loaded_code,
+    }
+
+
+def topup_run(corner, code, workdir):
+    """One top-up at code, warm-started, from the remnant VC(min) after the VBAT ramp."""
+    remnant = corner.vdd * (CMIN + CP)
+    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, remnant, 1e-3, 0, "DATA_FILE", stop_after=1e-6)
+    table, cpu = simulate(text, workdir, f"topup_code{code}")
+    figures = topup_figures(table, corner, code)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def cycle_run(corner, code, workdir):
+    """Two vibration cycles from the VBAT ramp with an empty CVAR, warm-started at code."""
+    tops = [CYCLE_START + k * PERIOD for k in range(3)]
+    mins = [CYCLE_START + (k + 0.5) * PERIOD for k in range(2)]
+    end = tops[-1] + 1e-6
+    text = deck(corner, code, tops, mins, end, 0.0, 1.3e3, CYCLE_START, "DATA_FILE")
+    table, cpu = simulate(text, workdir, f"cycle_code{code}")
+    return table, tops, mins, cpu
+
+
+def cycle_figures(table, corner, top_start, top_end, min_time):
+    """Energy figures of the cycle from the top at top_start to the next top."""
+    t, half = table["time"], corner.vdd / 2
+    t_wake = measure.crossing(t, table["wake"], half, "rise", after=top_start)
+    check_tap(table, t_wake, code_from_pins(table, t_wake, corner.vlogic))
+    t_closed = measure.crossing(t, table["harvest"], half, "rise", after=t_wake)
+    t_open = measure.crossing(t, table["harvest"], half, "fall", after=min_time)
+    vbat = measure.value_at(t, table["vbat"], t_closed)
+    topup = measure.energy(t, table["vbat"], table["i_bat"], top_start, t_closed)
+    returned = -measure.energy(t, table["vbat"], table["i_bat"], t_closed, t_open + 100e-9)
+    macro = -measure.energy(t, table["vbat"], table["i_bat"], top_start, top_end)
+    control_charge = (measure.integral(t, table["i_ctl"], top_start, top_end)
+                      + measure.integral(t, table["i_logic"], top_start, top_end))
+    control = control_charge * measure.integral(t, table["vbat"], top_start, top_end) / (top_end - top_start)
+    ideal = (CMAX - CMIN) * vbat ** 2
+    return {
+        "harvest_pct": 100 * returned / ideal,
+        "returned_nj": 1e9 * returned,
+        "topup_nj": 1e9 * topup,
+        "control_current_na": 1e9 * control_charge / (top_end - top_start),
+        "control_nj": 1e9 * control,
+        "net_gain_nj": 1e9 * (macro - control),
+        "vc_final": measure.value_at(t, table["vc"],
+                                     measure.crossing(t, table["strobe"], half, "rise", after=t_wake)),
+        "vc_closing": measure.value_at(t, table["vc"], t_closed),
+        "vbat": vbat,
+    }

@@ -1,0 +1,120 @@
+"""Waveform measurements of the harvester benches."""
+
+import numpy as np
+
+TAP_SPAN = 0.4    # tap range as a share of VBAT
+TAP_STEPS = 31
+CODE_MAX = 31
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as f:
+            header = f.readline().split()
+            data = np.loadtxt(f, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(header) != len(names) + 1 or data.shape[1] != len(header) or len(data) < 2:
+        raise MeasureError(f"{path}: expected time and {len(names)} vectors, found {header}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: non-finite values or time going backwards")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names, start=1):
+        table[name] = data[:, index]
+    return table
+
+
+def crossing(time, signal, level, edge="rise", after=None):
+    """First time after `after` at which signal crosses level on the given edge."""
+    start = 0 if after is None else np.searchsorted(time, after)
+    above = signal[start:] > level
+    if edge == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    if len(hits) == 0:
+        raise MeasureError(f"no {edge} through {level:g} after {after}")
+    k = start + hits[0]
+    t0, t1, y0, y1 = time[k], time[k + 1], signal[k], signal[k + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def value_at(time, signal, t):
+    if t < time[0] or t > time[-1]:
+        raise MeasureError(f"time {t:g} outside the run")
+    return float(np.interp(t, time, signal))
+
+
+def integral(time, signal, t0, t1):
+    """Trapezoidal integral of signal from t0 to t1, the ends interpolated."""
+    if not t0 < t1:
+        raise MeasureError(f"empty window {t0:g} to {t1:g}")
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate(([t0], time[inside], [t1]))
+    y = np.concatenate(([value_at(time, signal, t0)], signal[inside], [value_at(time, signal, t1)]))
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def energy(time, voltage, current, t0, t1):
+    """Energy delivered by a pin from t0 to t1, current positive into the load."""
+    return integral(time, voltage * current, t0, t1)
+
+
+def tap_step(vbat):
+    return TAP_SPAN * vbat / TAP_STEPS
+
+
+def predict_code(code, vc_final, vbat):
+    """Code at which VC(Final) reaches VBAT, from one run at code.
+
+    VC(Final) moves by the tap step times VBAT / VC(Final) for each code, and
+    the result is the upper code of the settled pair.
+    """
+    if vc_final <= 0 or vbat <= 0:
+        raise MeasureError("VC(Final) and VBAT must be positive")
+    per_code = tap_step(vbat) * vbat / vc_final
+    target = code + (vbat - vc_final) / per_code
+    return int(min(max(np.ceil(target - 1e-9), 0), CODE_MAX))
+
+
+def settled_pair(decisions):
+    """Adjacent codes with opposite decisions, as (low, high), or None.
+
+    decisions maps code to the latch's decision (True when VC(Final) is above VBAT).
+    """
+    for code in sorted(decisions):
+        if code + 1 in decisions and not decisions[code] and decisions[code + 1]:
+            return code, code + 1
+    return None
+
+
+def next_code(decisions, vc_finals, vbat):
+    """Code to run next in the search for the settled pair."""
+    below = [c for c, above in decisions.items() if not above]
+    above = [c for c, above in decisions.items() if above]
+    if below and above and max(below) + 1 < min(above):
+        return max(below) + 1
+    if below and not above:
+        candidate = max(below) + 1
+    elif above and not below:
+        candidate = min(above) - 1
+    else:
+        nearest = min(decisions, key=lambda c: abs(vc_finals[c] - vbat))
+        candidate = predict_code(nearest, vc_finals[nearest], vbat)
+    if candidate < 0 or candidate > CODE_MAX or candidate in decisions:
+        raise MeasureError(f"no settled pair inside the code range: {sorted(decisions.items())}")
+    return candidate
+
+
+def worst(values, key=abs):
+    """The value of largest magnitude (or largest key)."""
+    if not values:
+        raise MeasureError("nothing to compare")
+    return max(values, key=key)

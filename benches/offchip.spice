@@ -1,0 +1,33 @@
+* Off-chip parts around the macro
+
+* MEMS variable capacitor
+* Charge-based: the current is d(C(t) v)/dt, so the v dC/dt term is kept. The
+* charge is carried on node q in nC as a voltage, and the 1 nF capacitor turns
+* its slope back into current.
+.subckt cvar VC VSS cmax=391.4p cmin=100p freq=1.3k tmax=0
+Bcharge q VSS V={1e9 * ({cmin} + ({cmax} - {cmin}) * (1 + cos(2 * pi * {freq} * (time - {tmax}))) / 2) * v(VC, VSS)}
+Cslope q sense 1n
+Vsense sense VSS 0
+Fcharge VC VSS Vsense 1
+.ends cvar
+
+* Inductor, Q of 30 at 2.5 MHz
+.subckt inductor A B
+Lx A mid 10u
+Resr mid B 5.24
+Cwinding A B 1p
+.ends inductor
+
+* Bond wire with its pad
+.subckt bondwire CHIP PACKAGE VSS
+Lwire PACKAGE mid 1n
+Rwire mid CHIP 0.1
+Cpad CHIP VSS 1p
+.ends bondwire
+
+* Li-ion cell with its decoupling, ramped to vfinal in 10 us
+.subckt cell BAT VSS vfinal=3.5
+Vcell emf VSS PWL(0 0 10u {vfinal})
+Rcell emf BAT 0.2
+Cdecouple BAT VSS 1u
+.ends cell

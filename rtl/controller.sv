@@ -1,0 +1,100 @@
+// Calibration controller of the harvester: sequences wake and harvest and steps the energize code.
+`timescale 1ns / 1ps
+
+module controller (
+    input  logic       rst_n,
+    input  logic       trig_top,
+    input  logic       trig_min,
+    input  logic       ready,
+    input  logic       decision,     // VC(Final) above VBAT
+    input  logic       skip,
+    input  logic       bias_ready,
+    input  logic       code_load,    // warm start from code_in
+    input  logic [4:0] code_in,
+    output logic       wake,
+    output logic       harvest,
+    output logic [4:0] code
+);
+
+  // Each flag is set in one clock domain and cleared in another, so it is
+  // kept as toggles whose parity is the flag.
+  logic wake_set, wake_clear, wake_abort;
+  logic harvest_set, harvest_clear;
+  logic decision_q, skip_q;
+  logic started;
+  logic [4:0] code_q;
+  logic [3:0] step_q;
+
+  assign wake    = wake_set ^ wake_clear ^ wake_abort;
+  assign harvest = harvest_set ^ harvest_clear;
+
+  // TOP OF CVAR
+  always_ff @(posedge trig_top or negedge rst_n) begin
+    if (!rst_n) wake_set <= 1'b0;
+    else if (bias_ready && !harvest && !wake) wake_set <= ~(wake_clear ^ wake_abort);
+  end
+
+  // LATCH DECIDED
+  always_ff @(posedge ready or negedge rst_n) begin
+    if (!rst_n) begin
+      wake_clear  <= 1'b0;
+      harvest_set <= 1'b0;
+      decision_q  <= 1'b0;
+      skip_q      <= 1'b0;
+    end else begin
+      wake_clear  <= wake_set ^ wake_abort;
+      harvest_set <= ~harvest_clear;
+      decision_q  <= decision;
+      skip_q      <= skip;
+    end
+  end
+
+  // BOTTOM OF CVAR
+  // A skipped top-up gives no READY, so TRIG_MIN ends its wake. A top-up
+  // still running at TRIG_MIN is left to finish.
+  always_ff @(posedge trig_min or negedge rst_n) begin
+    if (!rst_n) begin
+      harvest_clear <= 1'b0;
+      wake_abort    <= 1'b0;
+    end else begin
+      harvest_clear <= harvest_set;
+      if (wake && skip) wake_abort <= wake_set ^ wake_clear;
+    end
+  end
+
+  // CODE STEP
+  // Until the first decision the code and step come from the start mode, so
+  // every register keeps a constant reset value.
+  logic [4:0] code_base;
+  logic [3:0] step_base;
+  logic [5:0] code_up, code_down;
+
+  assign code_base = started ? code_q : (code_load ? code_in : 5'd16);
+  assign step_base = started ? step_q : (code_load ? 4'd1 : 4'd8);
+  assign code      = code_base;
+  assign code_up   = {1'b0, code_base} + {2'b00, step_base};
+  assign code_down = {1'b0, code_base} - {2'b00, step_base};
+
+  always_ff @(negedge ready or negedge rst_n) begin
+    if (!rst_n) begin
+      started <= 1'b0;
+      code_q  <= 5'd0;
+      step_q  <= 4'd0;
+    end else begin
+      started <= 1'b1;
+      if (!started && !code_load) begin
+        // first decision after a cold start overshoots from an empty CVAR
+        code_q <= code_base;
+        step_q <= step_base;
+      end else if (skip_q) begin
+        code_q <= code_base;
+        step_q <= step_base;
+      end else begin
+        if (!decision_q) code_q <= code_up[5] ? 5'd31 : code_up[4:0];
+        else code_q <= code_down[5] ? 5'd0 : code_down[4:0];
+        step_q <= (step_base == 4'd1) ? 4'd1 : step_base >> 1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+import harvester_bench as bench
+import measure
+
+VDD, VLOGIC = 3.5, 1.8
+
+
+def step(time, at, low, high):
+    return np.where(time >= at, high, low)
+
+
+def topup_table(vc_final=3.45, code_after=17, decision=False):
+    time = np.linspace(0, 3e-6, 30001)
+    table = {name: np.zeros_like(time) for name in bench.VECTORS}
+    table["time"] = time
+    table["vbat"] = np.full_like(time, VDD)
+    table["wake"] = step(time, 1.0e-6, 0, VDD) - step(time, 2.01e-6, 0, VDD)
+    table["strobe"] = step(time, 2.0e-6, 0, VDD) - step(time, 2.05e-6, 0, VDD)
+    table["ready"] = step(time, 2.001e-6, 0, VDD) - step(time, 2.05e-6, 0, VDD)
+    table["harvest"] = step(time, 2.01e-6, 0, VDD)
+    table["decision"] = step(time, 2.0005e-6, 0, VDD if decision else 0)
+    table["tap"] = np.full_like(time, VDD * (0.5 + 0.4 * 16 / 31))
+    # VC rises linearly from 0.92 V over 0.4 us, and 1 mA is drawn from VBAT meanwhile
+    charging = (time >= 1.1e-6) & (time < 1.5e-6)
+    table["vc"] = np.interp(time, [0, 1.1e-6, 1.5e-6, 3e-6], [0.92, 0.92, vc_final, vc_final])
+    table["i_bat"] = np.where(charging, 1e-3, 0.0)
+    table["i_cvar"] = np.where(charging, 0.5e-3, 0.0)
+    table["i_lx"] = np.where(charging, 14e-3, 0.0)
+    for bit in range(5):
+        before = (16 >> bit) & 1
+        after = (code_after >> bit) & 1
+        table[f"code{bit}"] = np.where(time < 2.06e-6, before * VLOGIC, after * VLOGIC)
+    return table
+
+
+def test_topup_figures_known_answer():
+    corner = bench.Corner(VDD, VLOGIC)
+    figures = bench.topup_figures(topup_table(), corner, 16)
+    drawn = VDD * 1e-3 * 0.4e-6
+    delivered = 0.5e-3 * 0.4e-6 * (0.92 + 3.45) / 2
+    assert figures["drawn_nj"] == pytest.approx(1e9 * drawn, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * delivered / drawn, rel=1e-3)
+    assert figures["vc_final"] == pytest.approx(3.45, abs=1e-6)
+    assert figures["error_mv"] == pytest.approx(-50.0, abs=0.01)
+    assert figures["decision"] is False
+    assert figures["code_after"] == 17
+    assert figures["peak_il_ma"] == pytest.approx(14.0)
+
+
+def test_topup_figures_sign_of_error_and_decision():
+    corner = bench.Corner(VDD, VLOGIC)
+    figures = bench.topup_figures(topup_table(vc_final=3.56, code_after=15, decision=True), corner, 16)
+    assert figures["error_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["decision"] is True
+    assert figures["code_after"] == 15
+
+
+def test_topup_figures_without_strobe_fails():
+    corner = bench.Corner(VDD, VLOGIC)
+    table = topup_table()
+    table["strobe"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        bench.topup_figures(table, corner, 16)
+
+
+def cycle_table():
+    time = np.linspace(0, 100e-6, 100001)
+    table = {name: np.zeros_like(time) for name in bench.VECTORS}
+    table["time"] = time
+    table["vbat"] = np.full_like(time, VDD)
+    table["wake"] = step(time, 10.1e-6, 0, VDD) - step(time, 11e-6, 0, VDD)
+    table["strobe"] = step(time, 10.8e-6, 0, VDD) - step(time, 10.9e-6, 0, VDD)
+    table["harvest"] = step(time, 11e-6, 0, VDD) - step(time, 50e-6, 0, VDD)
+    table["vc"] = np.full_like(time, 3.5)
+    # 2 mA drawn for 0.5 us in the top-up, 1 uA returned for 39 us of harvest
+    table["i_bat"] = (np.where((time >= 10.2e-6) & (time < 10.7e-6), 2e-3, 0.0)
+                      + np.where((time >= 11e-6) & (time < 50e-6), -1e-6, 0.0))
+    table["i_ctl"] = np.full_like(time, 50e-9)
+    table["i_logic"] = np.full_like(time, 10e-9)
+    table["tap"] = np.full_like(time, VDD * 0.5)
+    return table
+
+
+def test_cycle_figures_known_answer():
+    corner = bench.Corner(VDD, VLOGIC)
+    figures = bench.cycle_figures(cycle_table(), corner, 10e-6, 90e-6, 49e-6)
+    topup = VDD * 2e-3 * 0.5e-6
+    returned = VDD * 1e-6 * 39e-6
+    control = VDD * 60e-9 * 80e-6
+    assert figures["topup_nj"] == pytest.approx(1e9 * topup, rel=1e-3)
+    assert figures["returned_nj"] == pytest.approx(1e9 * returned, rel=1e-3)
+    assert figures["control_current_na"] == pytest.approx(60.0, rel=1e-3)
+    assert figures["net_gain_nj"] == pytest.approx(1e9 * (returned - topup - control), rel=1e-3)
+    ideal = (bench.CMAX - bench.CMIN) * VDD ** 2
+    assert figures["harvest_pct"] == pytest.approx(100 * returned / ideal, rel=1e-3)
+
+
+def test_cycle_figures_without_harvest_fails():
+    corner = bench.Corner(VDD, VLOGIC)
+    table = cycle_table()
+    table["harvest"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        bench.cycle_figures(table, corner, 10e-6, 90e-6, 49e-6)
+
+
+def test_topup_figures_rejects_a_tap_off_its_code():
+    corner = bench.Corner(VDD, VLOGIC)
+    table = topup_table()
+    table["tap"] = np.full_like(table["time"], VDD * 0.505)    # code 0 while 16 is loaded
+    with pytest.raises(measure.MeasureError):
+        bench.topup_figures(table, corner, 16)
