@@ -23,7 +23,7 @@ def main():
     # overshoots and steps it down, so the measured cycle runs at the lower code.
     first = bench.topup_run(corner, MID_CODE, workdir)
     guess = measure.predict_code(MID_CODE, first["vc_final"], first["vbat"])
-    second = bench.topup_run(corner, guess, workdir)
+    second = bench.topup_run(corner, guess, workdir) if guess != MID_CODE else first
     load = measure.predict_code(guess, second["vc_final"], second["vbat"])
     print(f"# prediction: code {MID_CODE} gave {first['vc_final']:.4f} V, code {guess} gave "
           f"{second['vc_final']:.4f} V, load {load}")
@@ -43,7 +43,9 @@ def main():
     print(f"harvest_pct = {measured['harvest_pct']:.2f}")
     print(f"control_current_na = {measured['control_current_na']:.2f}")
     print(f"net_gain_nj = {measured['net_gain_nj']:.4f}")
-    cpu = time.process_time() - start + first["cpu_s"] + second["cpu_s"] + cpu_cycle
+    cpu = time.process_time() - start + first["cpu_s"] + cpu_cycle
+    if second is not first:
+        cpu += second["cpu_s"]
     print(f"cpu_cycle_s = {cpu_cycle:.0f}")
     print(f"cpu_s = {cpu:.0f}")
 

@@ -29,7 +29,39 @@ Harvesters" (sections III to V) to the g5v0d10v5 devices of sky130A.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet), simulated in
+ngspice 45 by `signoff run signoff/harvester.toml` with the kit's sky130A models,
+the controller in Icarus through d_cosim, and the off-chip parts of
+benches/offchip.spice. The corners are tt (3.5 V, 27 C), ss (3.2 V, 0 C, high
+resistors and capacitors) and ff (4.1 V, 70 C, low). Mismatch is 8 seeded
+samples at tt.
+
+| Row | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| VC(Final) error at the settled code | at most 100 mV | 24.9 / 33.1 / 26.1 mV | tt / ss / ff | topup |
+| VC(Final) error, untrimmed mismatch | at most 100 mV | 22.8 to 57.8 mV | tt, 8 samples | topup |
+| Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.1 / 91.6 / 90.9% | tt / ss / ff | topup |
+| Harvested energy over dC VBAT^2 | at least 95% | 99.6 / 100.0 / 99.1% | tt / ss / ff | cycle |
+| Net energy of one cycle | at least 0 nJ | 0.948 / 0.781 / 1.256 nJ | tt / ss / ff | cycle |
+| Average control current | at most 100 nA | 61.3 nA (58.4 at ss, 78.7 at ff) | tt | cycle |
+| Energize comparator delay, 100 mV overdrive | at most 6 ns | 3.82 / 3.54 ns | ss, code 0 / 31 | energize |
+| Bias start-up from the VBAT ramp | at most 200 us | 44.5 / 50.9 / 38.8 us | tt / ss / ff | bias |
+| Peak return ratio of the bias loop | at most 0.8 | 0.31 / 0.30 / 0.32 | tt / ss / ff | bias |
+
+The model rows (net gain at least 0.1 nJ, agreement within 40 mV), the logic
+bench, the reset test and the flow are not built yet and stand in
+`signoff/pending` with the drawn comparator and the planted faults. The energize
+delay and the top-up efficiency are held to the extracted comparator in the
+specification, and are shown here on the schematic.
+
+Beside the rows, the benches print the figures that the design review asked
+for. At tt the top-up settles at code 15 and 16 with a peak inductor current of
+14.8 mA, VC sags by 0.13 mV between the strobe and SH closing, and the empty
+first cycle after the ramp returns 126% of dC VBAT^2 at a net gain of 0.50 nJ.
+The bias core measured 9.4 / 10.0 / 12.0 nA at ss / tt / ff in the bias bench.
+The part sees 0.74 to 1.50 of typical once the resistor's temperature
+coefficient, which ngspice drops, is restored, so the energize bench feeds the
+comparator's tail from a stand-in set to 0.74 of typical at ss and 1.50 at ff.
 
 ## Getting started
 
@@ -67,4 +99,19 @@ sizes cite (build/tables), `make topup` runs the top-up bench at typical, and
 
 ## CI time
 
-CI_TIME
+The last whole run of `signoff run signoff/harvester.toml` on this 8-core
+machine took 38 minutes of wall time (its spec check 2019 s), and pytest and the
+controller bench take under a minute. A whole `.ci/run` on a fresh clone is
+recorded below once it has run.
+
+Two benches are slower than the plan's budget. A top-up costs 190 to 230 CPU
+seconds against 90, and the cycle bench 1130 to 1230 CPU seconds against 780
+(two top-ups and 10 minutes). The causes:
+
+- ngspice cuts trtol from 7 to 1 whenever XSPICE devices (the controller's
+  bridges) are in the circuit. Restoring 7 was 2.7 times faster but gave wrong
+  switching (see doc/failures.rst), so the runs keep 1.
+- The 1 nH bond wires with their 1 pF pads ring near 5 GHz with a Q of about
+  300, which holds the step near 30 ps for the whole top-up.
+- The time step is capped at 0.5 ns for 1.2 us after each TRIG_TOP, so that the
+  strobe edge is never stepped over.
