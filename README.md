@@ -58,6 +58,14 @@ Beside the rows, the benches print the figures that the design review asked
 for. At tt the top-up settles at code 15 and 16 with a peak inductor current of
 14.8 mA, VC sags by 0.13 mV between the strobe and SH closing, and the empty
 first cycle after the ramp returns 126% of dC VBAT^2 at a net gain of 0.50 nJ.
+![One top-up at tt](doc/topup_tt.png)
+
+The plot (doc/topup_tt.png, made by tools/plot_topup.py from the tt run of the
+topup bench) shows one top-up at the settled code. The wake delay, from WAKE to
+SP on, came out at 253 / 484 / 126 ns at tt / ss / ff, against the plan's
+150 ns, so the energize comparator stays enabled longer than planned. Its cost
+is inside the control current above.
+
 The bias core measured 9.4 / 10.0 / 12.0 nA at ss / tt / ff in the bias bench.
 The part sees 0.74 to 1.50 of typical once the resistor's temperature
 coefficient, which ngspice drops, is restored, so the energize bench feeds the
