@@ -75,8 +75,9 @@ what now covers each finding in this repository, or says that it is still open.
      - medium
      - Size every current and delay from the bias at ss, check at ff, and state
        the restored spread beside the simulated one.
-     - energize ``delay_ns`` at ss. Control current at ff in the corner
-       crossings run is open.
+     - energize ``delay_ns`` at ss, with the bench's tail bias at 0.74 of
+       typical. cycle prints ``control_current_na`` at ff as well as tt. The
+       corner crossings run is open.
    * - 9
      - READY and DECISION leave the latch together, and the code register can
        load a sum formed from the previous decision.
