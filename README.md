@@ -30,7 +30,7 @@ Harvesters" (sections III to V) to the g5v0d10v5 devices of sky130A.
 ## Results
 
 All figures below are from the schematic (no block is drawn yet), simulated in
-ngspice 45 by `signoff run signoff/harvester.toml` with the kit's sky130A models,
+ngspice 45 by `signoff run signoff/harvester.toml` in the last CI run with the kit's sky130A models,
 the controller in Icarus through d_cosim, and the off-chip parts of
 benches/offchip.spice. The corners are tt (3.5 V, 27 C), ss (3.2 V, 0 C, high
 resistors and capacitors) and ff (4.1 V, 70 C, low). Mismatch is 8 seeded
@@ -107,14 +107,14 @@ sizes cite (build/tables), `make topup` runs the top-up bench at typical, and
 
 ## CI time
 
-The last whole run of `signoff run signoff/harvester.toml` on this 8-core
-machine took 38 minutes of wall time (its spec check 2019 s), and pytest and the
-controller bench take under a minute. A whole `.ci/run` on a fresh clone is
-recorded below once it has run.
+The last whole `.ci/run` on a fresh clone, with the shared folder beside it and
+an empty HOME, took 1815 s (30 minutes) of wall time on this 8-core machine and
+ended SIGNOFF OPEN. Its spec check took 1808 s, and pytest and the controller
+bench under a minute.
 
-Two benches are slower than the plan's budget. A top-up costs 190 to 230 CPU
-seconds against 90, and the cycle bench 1130 to 1230 CPU seconds against 780
-(two top-ups and 10 minutes). The causes:
+Two benches are slower than the plan's budget. In that run a top-up cost 218 to 271 CPU
+seconds against 90, and the cycle bench 925 to 960 CPU seconds against 780
+(two top-ups and 10 minutes), as the benches print. The causes:
 
 - ngspice cuts trtol from 7 to 1 whenever XSPICE devices (the controller's
   bridges) are in the circuit. Restoring 7 was 2.7 times faster but gave wrong
