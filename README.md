@@ -56,8 +56,9 @@ specification, and are shown here on the schematic.
 
 Beside the rows, the benches print the figures that the design review asked
 for. At tt the top-up settles at code 15 and 16 with a peak inductor current of
-14.8 mA, VC sags by 0.13 mV between the strobe and SH closing, and the empty
+14.7 mA, VC sags by 0.20 mV between the strobe and SH closing, and the empty
 first cycle after the ramp returns 126% of dC VBAT^2 at a net gain of 0.50 nJ.
+
 ![One top-up at tt](doc/topup_tt.png)
 
 The plot (doc/topup_tt.png, made by tools/plot_topup.py from the tt run of the
