@@ -124,7 +124,9 @@ echo tap_error_mv = $&tap_error_mv
 * 20 % of its peak. Outside it the pair or the tail leaves saturation.
 alter RFORCE 1
 let cm_low = 0.1*tran1.vdd_v
-let cm_high = tran1.vdd_v
+* The sweep runs past VBAT, because at a low tail current the gain holds up to
+* VBAT and a range that ends at the sweep's end would not be found.
+let cm_high = 1.1*tran1.vdd_v
 set cm_low = $&cm_low
 set cm_high = $&cm_high
 alter VDIFF dc=0.01

@@ -19,8 +19,14 @@ Cwinding A B 1p
 .ends inductor
 
 * Bond wire with its pad
+* 0.1 ohm is the wire's DC resistance, which leaves the 2 to 5 GHz pad
+* resonance ringing at a Q of 300 and held the time step near 16 ps through
+* every top-up. Rdamp damps it to a Q of 1 or 2, more than skin effect and the
+* pad's losses would, and carries under 0.1% of the 2.5 MHz inductor current.
+* One top-up at tt (code 16) moved by 0.02 mV and 0.001% with it.
 .subckt bondwire CHIP PACKAGE VSS
 Lwire PACKAGE mid 1n
+Rdamp PACKAGE mid 20
 Rwire mid CHIP 0.1
 Cpad CHIP VSS 1p
 .ends bondwire
