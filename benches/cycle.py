@@ -19,12 +19,13 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # PREDICTION
-    # The load is the upper code of the settled pair. The empty first cycle
-    # overshoots and steps it down, so the measured cycle runs at the lower code.
+    # The load is the lower code of the predicted settled pair. The controller
+    # ignores the decision of the empty first cycle, so the measured cycle runs
+    # at the loaded code.
     first = bench.topup_run(corner, MID_CODE, workdir)
     guess = measure.predict_code(MID_CODE, first["vc_final"], first["vbat"])
     second = bench.topup_run(corner, guess, workdir) if guess != MID_CODE else first
-    load = measure.predict_code(guess, second["vc_final"], second["vbat"])
+    load = max(measure.predict_code(guess, second["vc_final"], second["vbat"]) - 1, 0)
     print(f"# prediction: code {MID_CODE} gave {first['vc_final']:.4f} V, code {guess} gave "
           f"{second['vc_final']:.4f} V, load {load}")
 

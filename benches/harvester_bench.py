@@ -15,11 +15,13 @@ CP = 4e-12                  # pad and macro capacitance on VC
 TOPUP_START = 210e-6        # after the bias start-up limit of 200 us
 TOPUP_END = 215e-6
 CYCLE_START = 220e-6        # first CVAR maximum of a cycle run
-PACE_STEP = 0.5e-9          # longest time step while a top-up runs
+PACE_STEP = 2e-9            # PWL corner spacing while a top-up runs
 PACE_LENGTH = 1.2e-6
+IDLE_STEP = 1e-6            # longest time step elsewhere; 100 ns gave the same figures at 1.7 times the CPU
 TAP_SETTLED = 140e-9        # after WAKE, the slowest tap settling (ss, code 0)
 RESET_RELEASE = 15e-6
 REMNANT_START = 11e-6       # after the 10 us VBAT ramp
+COSIM_LINK = "controller_cosim.vvp"
 
 VECTORS = {
     "vc": "v(vc_pkg)",
@@ -36,6 +38,7 @@ VECTORS = {
     "harvest": "v(xdut.harvest_h)",
     "decision": "v(xdut.decision_h)",
     "ready": "v(xdut.ready_h)",
+    "skip": "v(xdut.skip_h)",
     "bias_ready": "v(xdut.bias_ready_h)",
     "tap": "v(xdut.xenergize.tap)",
     "code4": "v(code4)",
@@ -71,21 +74,24 @@ def level(value, vlogic):
     return f"{vlogic if value else 0}"
 
 
-def pace(windows):
+def pace(windows, length=PACE_LENGTH):
     """PWL corners every PACE_STEP inside each window, which cap the time step there.
 
     The sequencer's timers and the latch switch between two quiet stretches,
     and without a cap ngspice stepped over the strobe edge in one 8 ns step
-    and let the latch settle to an arbitrary side.
+    and let the latch settle to an arbitrary side. ngspice cuts the step to a
+    tenth of the corner spacing after every corner, so the spacing is kept at
+    2 ns: at 0.5 ns the steps never grew past about 80 ps.
     """
     points = ["0 0"]
     for start in windows:
-        count = int(PACE_LENGTH / PACE_STEP)
+        count = int(length / PACE_STEP)
         points += [f"{start + k * PACE_STEP:.10g} {1e-3 * (k % 2)}" for k in range(count)]
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax, data_file, stop_after=None):
+def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax, data_file, stop_after=None,
+         remnant_start=REMNANT_START, pace_length=PACE_LENGTH):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     bits = [(code >> b) & 1 for b in (4, 3, 2, 1, 0)]
@@ -95,12 +101,12 @@ def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax,
         for i, bit in enumerate(bits))
     saves = " ".join(VECTORS.values())
     if stop_after is None:
-        stop_lines = f"tran 10n {end:.9g} 0 100n"
+        stop_lines = f"tran 10n {end:.9g} 0 {IDLE_STEP:.3g}"
     else:
         # end the run a fixed time after SH closes, to skip the idle harvest
         stop_lines = "\n".join([
             f"stop when v(xdut.harvest_h) > {corner.vdd / 2}",
-            f"tran 10n {end:.9g} 0 100n",
+            f"tran 10n {end:.9g} 0 {IDLE_STEP:.3g}",
             f"let stop_time = time[length(time) - 1] + {stop_after}",
             "delete all",
             "stop when time > $&stop_time",
@@ -112,7 +118,8 @@ def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax,
 .include {ROOT}/build/spice/sc_hd_cells.spice
 .include {ROOT}/spice/harvester.spice
 .include {ROOT}/benches/offchip.spice
-.model controller_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/controller_cosim.vvp"]
+* ngspice lowers the case of sim_args, so the controller is linked into the run folder
+.model controller_cosim d_cosim simulation="ivlng" sim_args=["{COSIM_LINK}"]
 
 * CELL AND RAILS
 Xcell bat 0 cell vfinal={corner.vdd}
@@ -133,10 +140,10 @@ Xcvar vc_pkg 0 cvar cmax={CMAX} cmin={CMIN} freq={cvar_freq} tmax={cvar_tmax}
 * REMNANT
 * The charge left by the last reset is put on CVAR after the VBAT ramp. Set at
 * t = 0, it would leak into the cell through SP's drain diode while VBAT is low.
-Iremnant 0 vc_pkg PWL(0 0 {REMNANT_START} 0 {REMNANT_START + 1e-9} {remnant / 1e-6} {REMNANT_START + 1e-6} {remnant / 1e-6} {REMNANT_START + 1e-6 + 1e-9} 0)
+Iremnant 0 vc_pkg PWL(0 0 {remnant_start} 0 {remnant_start + 1e-9} {remnant / 1e-6} {remnant_start + 1e-6} {remnant / 1e-6} {remnant_start + 1e-6 + 1e-9} 0)
 
 * STEP CAP
-Vpace pace 0 {pace(top_times)}
+Vpace pace 0 {pace(top_times, pace_length)}
 Rpace pace 0 1k
 
 * CONTROL PINS
@@ -173,6 +180,9 @@ wrdata {data_file} {saves}
 def simulate(text, workdir, name):
     workdir = Path(workdir)
     deck_path = workdir / f"{name}.sp"
+    link = workdir / COSIM_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/controller_cosim.vvp")
     data_path = workdir / f"{name}.txt"
     deck_path.write_text(text.replace("DATA_FILE", str(data_path)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -46,8 +46,8 @@ def main():
     runs, pair = search(corner, workdir, lambda text: print(f"# {text}", flush=True))
     at_pair = [runs[c] for c in pair]
 
-    steps_ok = all(abs(r["code_after"] - r["loaded_code"]) == 1 or r["code_after"] in (0, 31)
-                   for r in runs.values())
+    # each run is the first decision after a warm reset, which the controller ignores
+    steps_ok = all(r["code_after"] == r["loaded_code"] for r in runs.values())
     print(f"settled_code = {pair[0]}")
     print(f"vc_final_error_mv = {max(abs(r['error_mv']) for r in at_pair):.2f}")
     print(f"efficiency_pct = {min(r['efficiency_pct'] for r in at_pair):.2f}")

@@ -6,8 +6,8 @@ module controller (
     input  logic       trig_top,
     input  logic       trig_min,
     input  logic       ready,
-    input  logic       decision,     // VC(Final) above VBAT
-    input  logic       skip,
+    input  logic       decision,     // VC(Final) above VBAT, stable while READY is high
+    input  logic       skip,         // held by the power stage until the next wake
     input  logic       bias_ready,
     input  logic       code_load,    // warm start from code_in
     input  logic [4:0] code_in,
@@ -20,7 +20,6 @@ module controller (
   // kept as toggles whose parity is the flag.
   logic wake_set, wake_clear, wake_abort;
   logic harvest_set, harvest_clear;
-  logic decision_q, skip_q;
   logic started;
   logic [4:0] code_q;
   logic [3:0] step_q;
@@ -36,22 +35,13 @@ module controller (
 
   // LATCH DECIDED
   always_ff @(posedge ready or negedge rst_n) begin
-    if (!rst_n) begin
-      wake_clear  <= 1'b0;
-      harvest_set <= 1'b0;
-      decision_q  <= 1'b0;
-      skip_q      <= 1'b0;
-    end else begin
-      wake_clear  <= wake_set ^ wake_abort;
-      harvest_set <= ~harvest_clear;
-      decision_q  <= decision;
-      skip_q      <= skip;
-    end
+    if (!rst_n) wake_clear <= 1'b0;
+    else wake_clear <= wake_set ^ wake_abort;
   end
 
   // BOTTOM OF CVAR
-  // A skipped top-up gives no READY, so TRIG_MIN ends its wake. A top-up
-  // still running at TRIG_MIN is left to finish.
+  // A wake that never gets READY is ended here. A top-up still running at
+  // TRIG_MIN is left to finish.
   always_ff @(posedge trig_min or negedge rst_n) begin
     if (!rst_n) begin
       harvest_clear <= 1'b0;
@@ -63,8 +53,11 @@ module controller (
   end
 
   // CODE STEP
-  // Until the first decision the code and step come from the start mode, so
-  // every register keeps a constant reset value.
+  // DECISION and SKIP are taken at READY's fall, after both have been stable
+  // for the whole pulse. Until the first decision after a reset the code and
+  // step come from the start mode, so every register keeps a constant reset
+  // value, and that first decision is ignored because the remnant before it
+  // is unknown.
   logic [4:0] code_base;
   logic [3:0] step_base;
   logic [5:0] code_up, code_down;
@@ -77,20 +70,18 @@ module controller (
 
   always_ff @(negedge ready or negedge rst_n) begin
     if (!rst_n) begin
-      started <= 1'b0;
-      code_q  <= 5'd0;
-      step_q  <= 4'd0;
+      harvest_set <= 1'b0;
+      started     <= 1'b0;
+      code_q      <= 5'd0;
+      step_q      <= 4'd0;
     end else begin
-      started <= 1'b1;
-      if (!started && !code_load) begin
-        // first decision after a cold start overshoots from an empty CVAR
+      harvest_set <= ~harvest_clear;
+      if (skip || !started) begin
         code_q <= code_base;
         step_q <= step_base;
-      end else if (skip_q) begin
-        code_q <= code_base;
-        step_q <= step_base;
+        if (!skip) started <= 1'b1;
       end else begin
-        if (!decision_q) code_q <= code_up[5] ? 5'd31 : code_up[4:0];
+        if (!decision) code_q <= code_up[5] ? 5'd31 : code_up[4:0];
         else code_q <= code_down[5] ? 5'd0 : code_down[4:0];
         step_q <= (step_base == 4'd1) ? 4'd1 : step_base >> 1;
       end

@@ -61,8 +61,8 @@ XWGP1 wake_n WAKE VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=
 XWGP2 wake_n BIAS_READY VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XWGN1 wake_n WAKE wg_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
 XWGN2 wg_1 BIAS_READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
-XWGIP wake wake_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
-XWGIN wake wake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XWGIP wake_on wake_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XWGIN wake_on wake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 
 * WAKE DELAY
 * The mirror gate is a filtered copy of PBIAS, so the switching kick lands on the local cap and not on the bias line.
@@ -76,7 +76,7 @@ XCTW tw_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ with the junctions, 
 * The detector load switches itself off at the trip, so it draws no current for the rest of the wake.
 XTWDN awake_n tw_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near the NMOS threshold
 XTWDL awake_n awake VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak load sets a low trip point
-XTWDR awake_n wake VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
+XTWDR awake_n wake_on VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
 XTWDIP awake awake_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
 XTWDIN awake awake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
 XTWDJP awake_b awake VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
@@ -98,19 +98,37 @@ XSKSN1 skip_set awake_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.1
 XSKSN2 skip_set trip_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XSKSN3 skip_set energize VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XSKLAP1 skla_1 wake_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
-XSKLAP2 skip skip_b skla_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
-XSKLAN1 skip wake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
-XSKLAN2 skip skip_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XSKLAP2 skip_run skip_b skla_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
+XSKLAN1 skip_run wake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XSKLAN2 skip_run skip_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XSKLBP1 sklb_1 skip_set VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
-XSKLBP2 skip_b skip sklb_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
+XSKLBP2 skip_b skip_run sklb_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
 XSKLBN1 skip_b skip_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
-XSKLBN2 skip_b skip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XSKLBN2 skip_b skip_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+* SKIP is held from the skip until the wake delay of the next wake starts.
+* WAKE falls a few ns after READY rises and clears the skip latch, while the
+* controller takes SKIP at READY's fall.
+XSKCP1 skip_clear_n wake_on VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKCP2 skip_clear_n awake_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKCN1 skip_clear_n wake_on skc_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XSKCN2 skc_1 awake_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XSKHAP1 skip_hold skip_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKHAP2 skip_hold skip_hold_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKHAN1 skip_hold skip_b skha_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XSKHAN2 skha_1 skip_hold_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+* BIAS_READY clears it too, so that it cannot power up set.
+XSKHBP1 skip_hold_b skip_hold VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKHBP2 skip_hold_b skip_clear_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKHBP3 skip_hold_b BIAS_READY VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKHBN1 skip_hold_b skip_hold skhb_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+XSKHBN2 skhb_1 skip_clear_n skhb_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+XSKHBN3 skhb_2 BIAS_READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
 XENSP1 ens_1 awake_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
 XENSP2 ens_2 TRIP ens_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
-XENSP3 energize_set skip ens_2 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
+XENSP3 energize_set skip_run ens_2 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
 XENSN1 energize_set awake_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XENSN2 energize_set TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
-XENSN3 energize_set skip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XENSN3 energize_set skip_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XENLAP1 enla_1 wake_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
 XENLAP2 energize energize_b enla_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
 XENLAN1 energize wake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
@@ -204,9 +222,9 @@ XSNLIP sn_limit sn_limit_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42
 XSNLIN sn_limit sn_limit_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
 
 * DAMPING CONTROL
-XSDAP1 sd_want wake VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSDAP1 sd_want wake_on VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XSDAP2 sd_want deenergize_done_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
-XSDAN1 sd_want wake sda_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XSDAN1 sd_want wake_on sda_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
 XSDAN2 sda_1 deenergize_done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
 XSDBP1 sd_on_n sd_want VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XSDBP2 sd_on_n sn_off VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
@@ -225,8 +243,12 @@ XSHIN sh_on sh_on_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 a
 
 * STROBE
 * The strobe latch is not reset by WAKE, so a pulse once started always runs its full width.
+* A skip starts the settle timer as the end of de-energize does, so the latch
+* is strobed and READY ends the wake. VC is quiet then.
 XDDIP settle_src deenergize_done_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
-XDDIN settle_src deenergize_done_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XDDSP settle_src skip_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XDDIN settle_src deenergize_done_b ddi_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XDDSN ddi_1 skip_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
 XDDI2P settle_src_n settle_src VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XDDI2N settle_src_n settle_src VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XRSET settle_src settle_rc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=160 $ 50 ns for SW to settle through SD
@@ -276,10 +298,10 @@ XUSLBN2 strobe_used_b strobe_used VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=
 * OUTPUTS
 XEENP1 een_1 wake_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
 XEENP2 een_2 deenergize_done een_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
-XEENP3 en_energize_n_b skip een_2 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
+XEENP3 en_energize_n_b skip_run een_2 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ stack of 3
 XEENN1 en_energize_n_b wake_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XEENN2 en_energize_n_b deenergize_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
-XEENN3 en_energize_n_b skip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XEENN3 en_energize_n_b skip_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XEEIP en_energize_n en_energize_n_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XEEIN en_energize_n en_energize_n_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XEEOP EN_ENERGIZE en_energize_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the comparator enable
@@ -288,7 +310,7 @@ XEZOP EN_ZERO sn_on_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 a
 XEZON EN_ZERO sn_on_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the comparator enable
 XSTOP STROBE strobe_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch clock
 XSTON STROBE strobe_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the latch clock
-XSKOP SKIP skip_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
-XSKON SKIP skip_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XSKOP SKIP skip_hold_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XSKON SKIP skip_hold_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 
 .ends
