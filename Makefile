@@ -1,11 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/harvester.toml
 
-.PHONY: all setup build tables rtl cells test logic pytest signoff cycle topup lock clean
+.PHONY: all setup build tables rtl cells layout test logic pytest signoff cycle topup crossings lock clean
 
 all: build
 
-build: rtl cells
+build: rtl cells layout
 
 setup:
 	if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
@@ -28,6 +28,11 @@ cells: build/spice/sc_hd_cells.spice
 
 build/spice/sc_hd_cells.spice: tools/sc_hd_cells.py
 	$(PYTHON) tools/sc_hd_cells.py $@
+
+layout: build/gds/energize_comparator.gds
+
+build/gds/energize_comparator.gds: layout/energize_comparator.py spice/energize_comparator.spice
+	$(PYTHON) layout/energize_comparator.py
 
 tables:
 	$(PYTHON) tools/tables.py --out build/tables
@@ -53,6 +58,10 @@ cycle: build
 
 topup: build
 	signoff sim $(CONFIG) topup --corner tt
+
+# Outside CI: each block's shortest bench at the crossings of supply, temperature and passives
+crossings: build
+	$(PYTHON) tools/crossings.py --out build/crossings
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
