@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+
+import argparse
+import csv
+import datetime
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import harvester_bench  # noqa: E402
+import measure  # noqa: E402
+
+CONFIG = "crossings/crossings.toml"
+REFERENCES = ["tt", "ss", "ff"]
+CROSSINGS = ["ss_4v1", "ff_3v2", "ss_low_rc_cold", "ss_low_rc_hot", "ff_high_rc_hot", "ff_high_rc_cold"]
+TOPUP_CROSSINGS = ["ss_4v1", "ff_3v2", "ss_low_rc_hot", "ff_high_rc_cold"]
+
+# BIAS SPREAD
+# ngspice drops the temperature coefficient of res_xhigh_po. Restoring it scales every
+# current set by those resistors by 1 / (1 + TC (T - 27 C)). The hand estimate takes the
+# core current as T/R with the sheet corners (2300 and 1700 against 2000 ohm/sq).
+RESISTOR_TC = -2.5e-3
+NOMINAL_TEMP = 27.0
+SHEET = {"high": 1.15, "low": 0.85, None: 1.0}
+HAND_LOW, HAND_HIGH = 0.74, 1.50
+
+# ENERGIZE STAND-IN
+TYPICAL_FEED_L = 221.0        # feed resistor length of the stand-in at tt
+STANDIN_TOLERANCE = 0.02
+STANDIN_STEPS = 3
+
+PERIOD = 1 / 1.3e3
+TOPUP_START = 210e-6
+IDLE_WINDOW = (200e-6, 209e-6)
+LX_ON_A = 0.2e-3              # inductor current that marks SP on
+
+
+class CrossingError(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def load_config(path):
+    """Corners and spec rows of a configuration, its includes followed."""
+    corners, rows = {}, {}
+    pending = [ROOT / path]
+    while pending:
+        with open(pending.pop(), "rb") as f:
+            data = tomllib.load(f)
+        includes = data.get("include", [])
+        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return corners, rows
+
+
+def tc_factor(temp):
+    """Bias current with the resistor's temperature coefficient restored, over the simulated one."""
+    return 1 / (1 + RESISTOR_TC * (temp - NOMINAL_TEMP))
+
+
+def hand_ratio(corner):
+    """Core current against typical as T/R, with the coefficient and the sheet corner."""
+    kelvin = (corner["temp"] + 273.15) / (NOMINAL_TEMP + 273.15)
+    return kelvin * tc_factor(corner["temp"]) / SHEET[corner.get("res")]
+
+
+# SIGNOFF OUTPUT
+
+def read_values(path):
+    """values.csv of a signoff run as {(row, where): value}."""
+    try:
+        with open(path, newline="") as f:
+            reader = csv.DictReader(f)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise CrossingError(f"{path}: not a values table")
+            return {(line["row"], line["where"]): float(line["value"]) for line in reader}
+    except (OSError, ValueError, TypeError) as error:
+        raise CrossingError(f"cannot read {path}: {error}") from error
+
+
+PIPE = re.compile(r"(?<!\\)\|")
+
+
+def read_status(path, rows):
+    """Status column of a signoff table.md, keyed by row name."""
+    by_about = {row.get("about"): name for name, row in rows.items()}
+    status = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CrossingError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        cells = [cell.strip().replace("\\|", "|") for cell in PIPE.split(line.strip().strip("|"))]
+        if len(cells) >= 2 and cells[0] in by_about:
+            status[by_about[cells[0]]] = cells[-1]
+    if not status:
+        raise CrossingError(f"{path}: no known row")
+    return status
+
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_printed(path, names):
+    """First value printed as 'name = number' for each of names."""
+    found = {}
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise CrossingError(f"cannot read {path}: {error}") from error
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names and match.group(1) not in found:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CrossingError(f"{path}: nothing printed for {', '.join(missing)}")
+    return found
+
+
+def worst_of(values, largest=True):
+    if not values:
+        raise CrossingError("nothing to compare")
+    return max(values) if largest else min(values)
+
+
+# TOP-UP WAVEFORMS
+
+def load_waveforms(path):
+    """A wrdata file of the top-up bench, its columns named as in the bench's VECTORS."""
+    keys = {vector.lower(): key for key, vector in harvester_bench.VECTORS.items()}
+    try:
+        with open(path) as f:
+            header = f.readline().split()
+    except OSError as error:
+        raise CrossingError(f"cannot read {path}: {error}") from error
+    return measure.load_table(path, [keys.get(name.lower(), name) for name in header[1:]])
+
+
+def wake_delay_ns(table, vdd):
+    """From WAKE rising to the inductor current leaving zero (SP on)."""
+    t = table["time"]
+    t_wake = measure.crossing(t, table["wake"], vdd / 2, "rise", after=TOPUP_START - 1e-6)
+    t_on = measure.crossing(t, table["i_lx"], LX_ON_A, "rise", after=t_wake)
+    return 1e9 * (t_on - t_wake)
+
+
+def topup_control_pc(table):
+    """Charge from VBAT_CTL and the logic rail for one top-up, above the idle current."""
+    t = table["time"]
+    supply = table["i_ctl"] + table["i_logic"]
+    idle = measure.integral(t, supply, *IDLE_WINDOW) / (IDLE_WINDOW[1] - IDLE_WINDOW[0])
+    end = float(t[-1])
+    charge = measure.integral(t, supply, IDLE_WINDOW[1], end) - idle * (end - IDLE_WINDOW[1])
+    return 1e12 * charge, 1e9 * idle
+
+
+# RUNS
+
+def signoff_sim(bench, corner, out, at=()):
+    # the energize comparator has a layout now, and signoff would simulate its extraction
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--schematic", "--out", str(out)]
+    for item in at:
+        command += ["--at", item]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    with open(f"{out}.log", "w") as stream:
+        result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def run_logs(out, bench, name="run.log"):
+    logs = sorted((Path(out) / "spec" / bench).glob(f"*/{name}"))
+    if not logs:
+        raise CrossingError(f"{out}: no run of {bench}")
+    return logs
+
+
+def standin_run(out, corner, target_ua, typical_ua):
+    """Energize bench with its stand-in set to target_ua, by a few runs on the feed length."""
+    for stale in out.glob(f"{corner}_step*"):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+    length = TYPICAL_FEED_L * typical_ua / target_ua
+    for step in range(STANDIN_STEPS):
+        folder = out / f"{corner}_step{step}"
+        signoff_sim("energize", corner, folder, [f"feed_l={length:.1f}"])
+        current = read_printed(run_logs(folder, "energize")[0], ["bias_ua"])["bias_ua"]
+        if abs(current / target_ua - 1) <= STANDIN_TOLERANCE:
+            break
+        length *= current / target_ua
+    return folder
+
+
+def run_bias(out, corners, pool):
+    jobs = [pool.submit(signoff_sim, "bias", name, out / "bias" / name) for name in corners]
+    for job in jobs:
+        job.result()
+
+
+def run_energize(out, corners, spec, pool):
+    typical = out / "energize" / "typical"
+    signoff_sim("energize", "tt", typical, [f"feed_l={TYPICAL_FEED_L}"])
+    typical_ua = read_printed(run_logs(typical, "energize")[0], ["bias_ua"])["bias_ua"]
+    bias = bias_figures(out)
+    jobs = []
+    for name in corners:
+        simulated = typical_ua * bias[name]["nfast_ua"] / bias["tt"]["nfast_ua"]
+        restored = simulated * tc_factor(spec[name]["temp"])
+        jobs.append(pool.submit(standin_run, out / "energize" / "simulated", name, simulated, typical_ua))
+        jobs.append(pool.submit(standin_run, out / "energize" / "restored", name, restored, typical_ua))
+    for job in jobs:
+        job.result()
+
+
+def run_topup(out, spec, pool):
+    jobs = [pool.submit(signoff_sim, "topup", name, out / "topup" / name, [f"vdd={spec[name]['vdd']}"])
+            for name in TOPUP_CROSSINGS]
+    for job in jobs:
+        job.result()
+
+
+def record_tree(out):
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout
+    status = subprocess.run(["git", "status", "--short"], cwd=ROOT, capture_output=True, text=True).stdout
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    (out / "tree.txt").write_text(f"started {stamp}\ncommit {commit}{status}")
+
+
+# FIGURES
+
+def bias_figures(out, rows=None):
+    figures = {}
+    for folder in sorted((out / "bias").iterdir()):
+        if not folder.is_dir():
+            continue
+        log = run_logs(folder, "bias")[0]
+        figures[folder.name] = read_printed(log, ["startup_us", "loop_gain", "core_na", "nfast_ua", "supply_na"])
+        if rows is not None:
+            figures[folder.name]["status"] = read_status(folder / "spec" / "table.md", rows)
+    return figures
+
+
+def energize_figures(folder, rows):
+    """Worst delay over the codes of one stand-in run, its current and signoff's verdict."""
+    delays, current = [], None
+    for log in run_logs(folder, "energize"):
+        printed = read_printed(log, ["delay_ns", "bias_ua"])
+        delays.append(printed["delay_ns"])
+        current = printed["bias_ua"]
+    values = read_values(folder / "spec" / "values.csv")
+    status = read_status(folder / "spec" / "table.md", rows).get("energize_delay", "no verdict")
+    void = len([1 for (row, _) in values if row == "energize_delay"]) < len(delays)
+    return {"delay_ns": worst_of(delays), "bias_ua": current, "status": status, "void": void}
+
+
+def topup_figures(folder, vdd, rows):
+    logs = run_logs(folder, "topup", "command.log")
+    figures = {}
+    if (folder / "spec" / "values.csv").exists():
+        figures["status"] = read_status(folder / "spec" / "table.md", rows)
+    else:
+        figures["status"] = {}
+    command_log = logs[0].parent / "command.log"
+    try:
+        figures.update(read_printed(command_log, ["settled_code", "vc_final_error_mv", "efficiency_pct",
+                                                  "peak_il_ma", "topups", "cpu_per_topup_s"]))
+    except CrossingError as error:
+        figures["error"] = str(error)
+        return figures
+    code = int(figures["settled_code"])
+    data = logs[0].parent / f"topup_code{code}.txt"
+    table = load_waveforms(data)
+    figures["wake_ns"] = wake_delay_ns(table, vdd)
+    figures["topup_pc"], figures["idle_na"] = topup_control_pc(table)
+    return figures
+
+
+def last_step(folder, corner):
+    steps = sorted((path for path in folder.glob(f"{corner}_step*") if path.is_dir()),
+                   key=lambda path: int(path.name.rsplit("step", 1)[1]))
+    if not steps:
+        raise CrossingError(f"{folder}: no stand-in run at {corner}")
+    return steps[-1]
+
+
+# TABLES
+
+def verdict(status):
+    if status is None:
+        return "no run"
+    if status.startswith("met"):
+        return "pass"
+    if status.startswith("not measured"):
+        return "void"
+    return "FAIL"
+
+
+def list_table(title, header, lines):
+    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(text) + "\n"
+
+
+def combined(verdicts):
+    for outcome in ("FAIL", "void"):
+        if outcome in verdicts:
+            return outcome
+    return "pass"
+
+
+def bias_table(out, rows, spec, corners):
+    bias = bias_figures(out, rows)
+    lines = []
+    for name in corners:
+        b = bias[name]
+        core = b["core_na"] / bias["tt"]["core_na"]
+        fast = b["nfast_ua"] / bias["tt"]["nfast_ua"]
+        tc = tc_factor(spec[name]["temp"])
+        lines.append([
+            name, f"{b['core_na']:.2f}", f"{core:.2f} / {core * tc:.2f}", f"{fast:.2f} / {fast * tc:.2f}",
+            f"{hand_ratio(spec[name]):.2f}",
+            f"{b['startup_us']:.1f}", verdict(b["status"].get("bias_startup")),
+            f"{b['loop_gain']:.2f}", verdict(b["status"].get("bias_loop_gain")),
+        ])
+    header = ["Corner", "Core (nA)", "Core against tt, simulated / restored",
+              "Fast line against tt, simulated / restored", "Core, hand estimate",
+              "Start-up (us)", "Verdict", "Loop gain", "Verdict"]
+    return list_table("Bias bench", header, lines)
+
+
+def energize_table(out, rows, spec, corners):
+    lines = []
+    for name in corners:
+        runs = [energize_figures(last_step(out / "energize" / kind, name), rows) for kind in ("simulated", "restored")]
+        if spec[name]["process"] == "ff":
+            outcome = "information"
+        else:
+            outcome = combined({verdict(run["status"]) for run in runs})
+        lines.append([name] + [f"{run['bias_ua']:.2f}" for run in runs]
+                     + [f"{run['delay_ns']:.2f}" + (" (void)" if run["void"] else "") for run in runs]
+                     + [outcome])
+    header = ["Corner", "Stand-in, simulated bias (uA)", "Stand-in, restored bias (uA)",
+              "Delay, simulated bias (ns)", "Delay, restored bias (ns)", "Verdict"]
+    return list_table("Energize bench, worse of codes 0 and 31", header, lines)
+
+
+def topup_table(out, spec, rows):
+    bias = bias_figures(out)
+    lines = []
+    for name in TOPUP_CROSSINGS:
+        corner = spec[name]
+        figures = topup_figures(out / "topup" / name, corner["vdd"], rows)
+        if "error" in figures:
+            lines.append([name, figures["error"]] + [""] * 8)
+            continue
+        status = figures["status"]
+        efficiency = "pass" if abs(corner["vdd"] - 3.5) < 1e-6 else "information"
+        if efficiency == "pass":
+            efficiency = verdict(status.get("topup_efficiency"))
+        tc = tc_factor(corner["temp"])
+        core = bias[name]["core_na"] / bias["tt"]["core_na"]
+        topup_na = 1e-3 * figures["topup_pc"] / PERIOD
+        control = figures["idle_na"] + topup_na
+        control_restored = control + (bias[name]["supply_na"] + topup_na) * (tc - 1)
+        lines.append([
+            name, f"{int(figures['settled_code'])}",
+            f"{figures['vc_final_error_mv']:.1f}", verdict(status.get("vc_final_error")),
+            f"{figures['efficiency_pct']:.1f}", efficiency,
+            f"{figures['wake_ns']:.0f} / {figures['wake_ns'] / tc:.0f}",
+            f"{figures['wake_ns'] * core / HAND_LOW:.0f} / {figures['wake_ns'] * core / HAND_HIGH:.0f}",
+            f"{control:.0f} / {control_restored:.0f}",
+            f"{int(figures['topups'])} x {figures['cpu_per_topup_s']:.0f}",
+        ])
+    header = ["Corner", "Settled code", "VC(Final) error (mV)",
+              "Verdict", "Top-up efficiency (%)", "Verdict", "Wake delay, simulated / restored estimate (ns)",
+              "Wake delay estimate at 0.74 / 1.50 of typical (ns)",
+              "Control current estimate, simulated / restored (nA)", "Top-ups x CPU s"]
+    return list_table("Whole-macro top-up search", header, lines)
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser(description="corner crossings through signoff")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--steps", default="bias,energize,topup,table")
+    args = parser.parse_args()
+    steps = args.steps.split(",")
+    spec, rows = load_config(CONFIG)
+    corners = REFERENCES + CROSSINGS
+    args.out.mkdir(parents=True, exist_ok=True)
+    if steps != ["table"]:
+        record_tree(args.out)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        if "bias" in steps:
+            run_bias(args.out, corners, pool)
+        if "energize" in steps:
+            run_energize(args.out, corners, spec, pool)
+        if "topup" in steps:
+            run_topup(args.out, spec, pool)
+
+    if "table" in steps:
+        text = "\n".join([bias_table(args.out, rows, spec, corners), energize_table(args.out, rows, spec, corners),
+                          topup_table(args.out, spec, rows)])
+        (args.out / "crossings.rst").write_text(text)
+        print(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CrossingError, measure.MeasureError) as error:
+        sys.exit(f"crossings: {error}")
