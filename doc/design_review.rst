@@ -8,6 +8,11 @@ and worked concrete cases by hand. Nothing was simulated in the review. The
 plan was changed as each fix says and no limit was eased. The last column names
 what now covers each finding in this repository, or says that it is still open.
 
+Cases 11 and 12 come from a second reading of the plan against the
+specification, after the first circuits were built, and case 13 was met in the
+whole-macro runs. Cases 14 to 18 come from a further review of the changed plan
+and the locked limits, again worked by hand.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 28 20
@@ -76,17 +81,16 @@ what now covers each finding in this repository, or says that it is still open.
      - Size every current and delay from the bias at ss, check at ff, and state
        the restored spread beside the simulated one.
      - energize ``delay_ns`` at ss, with the bench's tail bias at 0.74 of
-       typical. cycle prints ``control_current_na`` at ff as well as tt. The
-       corner crossings run is open.
+       typical. cycle prints ``control_current_na`` at ff as well as tt.
+       doc/crossings.rst states the restored spread beside the simulated one.
    * - 9
      - READY and DECISION leave the latch together, and the code register can
        load a sum formed from the previous decision.
      - high
-     - DECISION is held until the next strobe and registered on READY's rising
-       edge, the code steps on READY's falling edge, READY is at least 20 ns
-       wide.
-     - tests/controller_tb.sv case with DECISION changing 2 ns after READY.
-       The flow's constraint of DECISION against READY is open with the flow.
+     - DECISION is held until the next strobe, the code steps on READY's
+       falling edge, READY is at least 20 ns wide. The rising-edge register
+       was later removed (case 12).
+     - See case 12.
    * - 10
      - A missed TRIG_MIN, or a wake before the bias is ready, started a top-up
        with VC at VBAT and a decision on unrelated data.
@@ -96,3 +100,70 @@ what now covers each finding in this repository, or says that it is still open.
        of the wake delay and the controller keeps code and step.
      - tests/controller_tb.sv cases (missed TRIG_MIN, early TRIG_TOP, SKIP).
        A whole-macro run of a missed TRIG_MIN is open.
+   * - 11
+     - A skipped top-up never strobes the latch, so READY never comes and the
+       wake, the fast bias branch and both comparators stay on until TRIG_MIN,
+       about 3 uA over that cycle. A weak swing to 300 pF leaves 2.69 V at
+       3.5 V, above the settled tap, so the next top-up is skipped.
+     - high
+     - On a skip the power stage omits SP and SN and still strobes the latch,
+       so READY ends the wake. Code and step are kept.
+     - tests/controller_tb.sv skip case; the skip bench (rows
+       ``skip_wake_end`` and ``skip_control_current`` at tt).
+   * - 12
+     - DECISION and READY cross separate level shifters and bridges, so the
+       register on READY's rising edge can take the previous decision. The
+       code then walks over four codes instead of dithering, up to 106 mV plus
+       the latch offset at 4.1 V.
+     - high
+     - DECISION and SKIP are taken at READY's falling edge, after the whole
+       READY pulse.
+     - tests/controller_tb.sv cases with DECISION reaching the controller
+       5 ns after READY rises, in both directions. The flow's constraint
+       against READY's falling edge is open with the flow.
+   * - 13
+     - The res_xhigh_po tap string fell into the model's false solution at
+       -180 V when switched on, and was moved to res_high_po, which the
+       specification does not name.
+     - medium
+     - res_xhigh_po is restored (w = 1.41 um, l = 3.28 um a unit), and
+       XSTRING_HOLD drives the string's bottom to VBAT_CTL while it is idle,
+       so the string never floats when it is switched.
+     - Every whole-macro run voids a top-up whose tap is off its code. The
+       attempts are in doc/failures.rst.
+   * - 14
+     - The model would end energize at the comparator's delay alone and miss
+       the sequencer, the driver and the SW charge, about 50 mV of VC(Final).
+     - high
+     - The model bench measures the delay from the tap crossing to SP off at
+       the macro's slope, the SW capacitance and the dead time at each corner.
+     - Open with the model (``model_agreement`` is pending).
+   * - 15
+     - SKIP is cleared by wake's fall about 7 ns after READY rises, so at
+       READY's fall the controller would step on a comparison of the remnant.
+     - medium
+     - SKIP is held, like DECISION, until the next wake.
+     - tests/controller_tb.sv skip case; the skip bench prints the code after
+       the skip.
+   * - 16
+     - With SH left open after a skip, the next full swing lifts VC to about
+       VBAT + 0.6 V and drives 0.64 nC through SP's drain junction.
+     - medium
+     - SH closes after a skip as after a top-up.
+     - The skip bench prints ``vc_peak_v`` in the full swing after the skip.
+   * - 17
+     - The CI budget assumed 1.5 CPU minutes a top-up against a measured 3.6
+       to 4.5, 300 to 360 CPU minutes for the whole set.
+     - medium
+     - The bond wires' pad resonance is damped and the step cap's PWL corners
+       are 2 ns apart (doc/failures.rst, Benches). Faults are aimed at the
+       shortest benches.
+     - topup prints ``cpu_per_topup_s``. The README records CI's wall time and
+       total CPU time.
+   * - 18
+     - A warm start counted its first decision, which comes from an empty CVAR
+       after power-up, so the code stepped down once.
+     - low
+     - The first decision after every reset is ignored, warm or cold.
+     - tests/controller_tb.sv warm and cold reset cases; topup prints
+       ``code_step_ok``.

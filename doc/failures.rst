@@ -56,6 +56,62 @@ Energize comparator
   string was moved to the linear res_high_po model (w = 0.35 um, l = 3.95 um a
   unit, the same 4.9 kohm), and the whole-macro benches now void a run whose tap
   is more than 10% of VBAT away from its code.
+- res_xhigh_po was then restored, as the specification names it. The model's
+  body factor 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) turns negative near
+  bq2 V Efac = 9, which is about 25 V across one w = 1.41 um, l = 3.28 um unit
+  (4.89 kohm at tt), far above the 0.1 V that a unit carries. The attempts, each
+  one whole-macro top-up at code 16 with the tap check on:
+
+  1. The string as it was before the move (bottom switch only, so the idle
+     string floated up to VBAT_CTL through 380 kohm), with the old bond-wire
+     model and step cap: the tap reached its code and VC(Final) was 3.5266 V at
+     tt, against 3.5259 V with res_high_po. The false solution did not come
+     back in this run, so its trigger was not isolated.
+  2. The same string with the damped bond wires and the 2 ns step cap: 3.5262 V
+     at tt.
+  3. XSTRING_HOLD added, a minimum PMOS that drives the string's bottom to
+     VBAT_CTL while EN is low, so the string is never left floating when the
+     switch closes: 3.5262 / 3.2366 / 4.1203 V at tt / ss / ff, within 1 mV of
+     the res_high_po string at each corner. This is the circuit kept. The
+     schematic's energize delay at ss is 3.82 / 3.54 ns at codes 0 / 31, as
+     with res_high_po.
+
+Energize comparator layout
+--------------------------
+
+These were met while drawing layout/energize_comparator.py and were found by
+signoff's extraction, DRC and LVS, and by the energize deck on the extracted
+netlist at ss.
+
+- The first extracted delay was 9.5 ns at ss, about 0.25 ns for each fF on Y.
+  The small NMOS sat at the bottom of the 10 um pair row, so their stubs crossed
+  its full height, and the gate and drain stubs of inverting stages ran side by
+  side. Those NMOS moved to the top of the row under the output PMOS, the loads
+  share a middle drain, gate pins sit over the source column, drain columns keep
+  to li with met1 only under the via, stubs are 0.14 um wide, TRIP rises
+  straight to the top edge, and C and Y are a track apart.
+- Two parallel channel tracks coupled 5 fF from VC into TAP, so the VC step
+  kicked the tap. A spare track now lies between them, with the VC spine
+  nearest the core.
+- The first DRC pass failed on mcon spacing (0.19 um, not 0.17), nsdm and psdm
+  spacing of 0.38 um between neighbouring islands, licon spacing broken by
+  rounding, via1 enclosure on the well straps, and poly contact to p-tap
+  spacing (0.235 um).
+- The first LVS failed because the CODE1 to CODE4 gate buses stopped short of
+  their spines.
+- With the res_xhigh_po string restored the extracted delay was still about
+  5.7 ns at ss, code 0, with layout alone. By added capacitance, Y to YB and Y
+  to C cost 0.29 ns/fF, Y to B 0.25, Y to ground 0.15, VC to TAP 0.055 and A to
+  B 0.06, and TAP to ground almost nothing. The first inverter was mirrored so
+  that its Y gate stub no longer runs between two YB stubs (1.30 to 0.66 fF),
+  XOUT1_P went from W = 1 to 1.5 um so that Y trips near mid-rail, and the tail
+  from W = 50 to 55 um. The extracted delay is 5.24 / 4.81 ns at codes 0 / 31.
+- Gaps of one track between A and B, and around Y, made the delay worse (5.93
+  to 5.96 ns), because every stub that crossed the gap grew longer. They were
+  dropped.
+- A met3 track pitch of 0.62 um broke the met3 spacing rule (13 errors in
+  KLayout's deck and 16 in Magic's), because 0.34 um via pads on neighbouring
+  tracks came 0.28 um apart. The pitch is 0.64 um.
 
 Zero-current comparator
 -----------------------
@@ -111,6 +167,18 @@ Latch and controller interface
 - The code stepped twice for each decision. The input bridges had two thresholds,
   a level between them reached Icarus as x, and 0 to x to 1 is two edges there.
   The bridges have one threshold at VLOGIC/2.
+- The code stepped on a skip. The skip latch was cleared by wake's fall, about
+  3 ns after READY rose and before the controller takes SKIP at READY's fall.
+  A second latch now holds SKIP until the wake delay of the next wake starts,
+  and BIAS_READY clears it too.
+- SKIP sat at 0.46 V with 104 uA drawn from VBAT_CTL once the port was driven
+  from the hold latch. ngspice ignores the case of net names, so the internal
+  latch output ``skip`` and the port ``SKIP`` were one net with two drivers.
+  The internal net is now ``skip_run``.
+- The same clash stood on WAKE: the wake gate's inverter drove the WAKE input
+  itself (``wake``), so BIAS_READY gated nothing and the gate would have fought
+  the level shifter with WAKE high and BIAS_READY low. The internal net is now
+  ``wake_on``.
 
 Benches
 -------
@@ -138,3 +206,32 @@ Benches
 - The energize deck's DC offset sweep took over 120 s under signoff's start-up
   file, because points near the trip point converged slowly. The trip point is
   taken from a transient ramp.
+- A top-up cost 218 to 271 CPU seconds in CI, and 385 s on this machine with
+  other runs beside it (tt, code 16). The time step sat at 14 to 34 ps for the
+  0.5 us around the top-up. The attempts, each one top-up at code 16 on the
+  same netlist:
+
+  1. Gear integration: 352 s, VC(Final) within 0.2 mV. Not kept.
+  2. 20 ohm across the 1 nH of each bond wire, which damps the 2 to 5 GHz pad
+     resonance from a Q of 300 to 1 or 2: 256 s, VC(Final) within 0.02 mV and
+     efficiency within 0.001%. The step in the top-up grew to 55 to 85 ps.
+  3. With 2, the step cap's PWL corners 1 ns apart instead of 0.5 ns: 173 s.
+     ngspice cuts the step to a tenth of the corner spacing after each corner,
+     so the cap itself held the step near 80 ps. With 2 ns spacing: 129 s at
+     tt, 106 s at ss and 99 s at ff, against 385, 375 and 408 s. VC(Final)
+     moved by 0.5 to 0.8 mV and efficiency by under 0.01%.
+  4. With 3, the longest step outside the paced windows raised from 100 ns to
+     1 us: 90 s at tt and 85 s at ff, VC(Final) within 0.8 mV of the first
+     figures. A whole two-cycle run went from 370 to 214 s with harvest and net
+     gain unchanged to 0.001%.
+
+  2, 3 (at 2 ns) and 4 are kept. trtol stays at 1 (see above).
+- A run folder with capitals in its path gave a controller that never loaded.
+  ngspice lowers the case of d_cosim's sim_args, Icarus could not open the
+  file, and ngspice went on with warnings and every controller output at 0 (one
+  such run hung at its first step). The controller is now linked into each run
+  folder under a lower-case name and the deck names that link.
+- The energize deck's input-range sweep voided the run at two corner crossings
+  (ss at 4.1 V, and ff devices with high resistors), because the gain never
+  fell below its limit before the sweep ended at VBAT. The sweep now runs to
+  1.1 VBAT.
