@@ -83,7 +83,7 @@ passive crossings take the supply that is worst for the whole macro:
   nanosecond of comparator delay costs the most. For the top-up we took 0 C,
   where the bias current is lowest (0.70 of typical simulated, 0.66 restored).
 
-The energize and bias benches take seconds, so they were run at both
+The energize and bias benches are short, so they were run at both
 temperatures of each passive crossing and at the three signed-off corners for
 reference.
 
@@ -94,40 +94,43 @@ How the run is made
 ``crossings/crossings.toml``. That configuration includes the sign-off
 configuration and adds the crossing corners. It is kept outside ``signoff/``
 so that CI does not run it. Each bench is run at one corner per call with
-``--samples 0``, at most four simulations at a time, and every row's figure
-and verdict come from signoff. The top-up is run with
-``--at vdd=`` set to the corner's own supply, because otherwise signoff adds a
-second search at 3.5 V for the efficiency row.
+``--samples 0`` and ``--schematic``, at most four simulations at a time, and
+every row's figure and verdict come from signoff. The energize comparator now
+has a layout, and without ``--schematic`` signoff would simulate its
+extraction. The top-up is run with ``--at vdd=`` set to the corner's own
+supply, because otherwise signoff adds a second search at 3.5 V for the
+efficiency row.
 
 The energize bench feeds the comparator from a stand-in for the fast bias line
 and picks the stand-in's resistor by supply, taking 3.2 V as ss and 4.1 V as
-ff. At a crossing that guess is wrong (in a trial run at ss_4v1 it gave
-0.95 uA where the bias bench's fast line gives 0.66 uA). The crossings run therefore sets the feed length (``feed_l``) through
-``--at`` and corrects it in up to three runs until the stand-in current is
-within 2% of its target. The targets are the fast-line current that the bias
-bench prints at that corner, and the same current with the resistor's
-temperature coefficient restored.
-
-The script gathers the figures into ``build/crossings/crossings.rst``.
+ff, which is wrong at a crossing. The crossings run therefore sets the feed
+length (``feed_l``) through ``--at`` and corrects it in up to three runs until
+the stand-in current is within 2% of its target. The targets are the fast-line
+current that the bias bench prints at that corner, and the same current with
+the resistor's temperature coefficient restored.
 
 The run
 -------
 
 All figures are from the schematic. The run was ``make crossings``, started on
-2026-12-21 at 00:35 UTC on commit 2ebc561 (2ebc561ef847134433fabdf8939d3d0316566845)
-and finished at 01:17 UTC. These files were modified in the working tree at the
-start: ``Makefile``, ``benches/cycle.py``, ``benches/harvester_bench.py``,
-``benches/topup.py``, ``requirements.txt``, ``rtl/controller.sv``,
-``signoff/harvester.toml``, ``spice/energize_comparator.spice``,
-``spice/power_stage.spice`` and ``tests/controller_tb.sv``, and
-``benches/skip.py``, ``layout/`` and ``signoff/energize_comparator.toml`` were
-new. signoff copies the blocks at the start of each call, so the energize and
-bias runs (00:35 to 00:39 UTC) and the top-ups (from 00:39 UTC) used the blocks
-as they stood then. Later edits of ``spice/power_stage.spice`` (00:48) and
-``spice/energize_comparator.spice`` (01:11) are not in these figures. The
-top-up decks read ``spice/harvester.spice`` and ``benches/offchip.spice`` when
-each top-up starts, and both were at the committed version until the last
-top-up had started (01:05). The tables were written from the run's folders by
+2026-12-21 at 01:44 UTC on commit 2ebc561 and finished at 02:08 UTC. The
+working tree held these uncommitted changes at the start:
+
+- the energize comparator's tap string is res_xhigh_po w=1.41 l=3.28 with a
+  new XSTRING_HOLD device and no estimated wire loads,
+- the power stage strobes the latch on a skip and holds SKIP,
+- the controller takes DECISION and SKIP at READY's fall and ignores the first
+  decision after every reset, so the topup bench expects no code step after
+  that first decision (``code_step_ok``),
+- the bond wires in ``benches/offchip.spice`` have a 20 ohm damping resistor,
+- the whole-macro benches use a 2 ns step-cap spacing and a 1 us idle step,
+- the energize bench's input-range sweep runs to 1.1 VBAT.
+
+These changes were committed at 01:56 UTC while the run was going, in the
+six commits 679cd74 to 68a5b57. No file that the benches read changed content
+during the run, and the energize comparator netlist that signoff copied was
+the same in every call. Energize and bias ran from 01:44 to 02:00 UTC and the top-ups from
+02:00 UTC. The tables were written from the run's folders by
 ``tools/crossings.py --steps table``.
 
 Bias
@@ -228,7 +231,8 @@ Bias
      - pass
 
 Start-up stays within 200 us (61.1 us at worst) and the peak return ratio
-within 0.8 (0.33 at worst) at every crossing.
+within 0.8 (0.33 at worst) at every crossing. The bias block has not changed
+since the earlier run, and its figures are the same.
 
 The bias spread
 ---------------
@@ -236,40 +240,28 @@ The bias spread
 ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3/K).
 Restoring it multiplies every current set by those resistors by
 1 / (1 - 2.5e-3 (T - 27 C)), which is 0.937 at 0 C and 1.120 at 70 C. The
-"restored" figures above are the simulated ones times that factor. The hand
-estimate takes the core current as T/R with the sheet corners (2300 and
-1700 ohm/sq against 2000) and gives the 0.74 to 1.50 of typical that the
-design was sized for, or 0.79 to 1.34 without the coefficient.
+"restored" figures are the simulated ones times that factor, so they are
+estimates and not runs. The hand estimate takes the core current as T/R with
+the sheet corners (2300 and 1700 ohm/sq against 2000) and gives 0.74 to 1.50
+of typical.
 
 The bench does not follow the hand estimate:
 
 - At the signed-off corners the core spans only 0.94 to 1.20 of typical
   (0.88 to 1.35 restored), and the fast line 0.79 to 1.27 (0.74 to 1.42
   restored).
-- At the crossings the spread is wider than at the corners. The core runs from
-  0.70 (ff_high_rc_cold) to 1.51 (ss_low_rc_hot), or 0.66 to 1.69 restored. The
-  fast line, which feeds the comparators' tails, runs from 0.65 (ss_4v1) to
-  1.47 (ss_low_rc_cold), or 0.61 to 1.47 restored.
+- At the crossings the core runs from 0.70 (ff_high_rc_cold) to 1.51
+  (ss_low_rc_hot), or 0.66 to 1.69 restored. The fast line, which feeds the
+  comparators' tails, runs from 0.65 (ss_4v1) to 1.47 (ss_low_rc_cold), or
+  0.61 to 1.47 restored.
 
-The lowest fast-line currents are at 4.1 V, where the fast line falls below
-the core at ss_4v1 (0.65 against 0.95) and ff_high_rc_hot (0.69 against 0.89).
-We probed ``xdut.nbias_copy`` in copies of the bias bench deck, run with
-signoff's start-up file:
-
-- At tt and ss it moves by less than 1 mV at wake. At 4.1 V it is pulled down
-  by 4.5 mV (ff), 13 mV (ss_4v1), 14 mV (ff_high_rc_cold) and 26 mV
-  (ff_high_rc_hot), and has not recovered 0.45 us later, because the copy is
-  fed by a few nanoamperes into 0.2 pF.
-- With XCC removed the node is kicked up by 45 mV at tt and 48 mV at ss_4v1.
-  The step that XCC cancels hardly grows with VBAT, while XCC injects a share
-  of the full VBAT step of ``wake_b``. XCC is balanced at 3.5 V and
-  over-cancels at 4.1 V.
-
-No row is missed because of it (the energize delay below is 4.23 ns at worst
-with ss devices), but at 4.1 V the comparators' tails get less current than
-the sizing assumed. The bias block should cancel the kick with a charge that
-does not scale with VBAT, for example a dummy device on the same step, as the
-followers already do.
+The fast line still drops below the core at 4.1 V: 0.65 against 0.95 at ss_4v1
+and 0.69 against 0.89 at ff_high_rc_hot. When we probed ``xdut.nbias_copy``
+after the earlier run, it was pulled down at wake by 13 to 26 mV at 4.1 V and
+by less than 1 mV at tt and ss. XCC injects a share of the full VBAT step of
+``wake_b`` while the kick it cancels hardly grows with VBAT, so it is balanced
+at 3.5 V and over-cancels at 4.1 V. The bias block should cancel the kick with
+a charge that does not scale with VBAT.
 
 Energize comparator
 -------------------
@@ -286,78 +278,73 @@ Energize comparator
    * - tt
      - 1.00
      - 1.00
-     - 3.14
-     - 3.14
+     - 2.90
+     - 2.90
      - pass
    * - ss
      - 0.79
      - 0.74
-     - 3.69
-     - 3.87
+     - 3.48
+     - 3.61
      - pass
    * - ff
      - 1.27
      - 1.43
-     - 2.98
-     - 2.68
+     - 3.04
+     - 2.79
      - information
    * - ss_4v1
      - 0.66
      - 0.61
-     - 4.01 (void)
-     - 4.23 (void)
-     - void
+     - 3.71
+     - 3.98
+     - pass
    * - ff_3v2
      - 1.32
      - 1.48
-     - 2.74
-     - 2.62
+     - 2.80
+     - 2.69
      - information
    * - ss_low_rc_cold
      - 1.45
      - 1.36
-     - 2.61
-     - 2.69
+     - 2.39
+     - 2.55
      - pass
    * - ss_low_rc_hot
      - 1.30
      - 1.46
-     - 2.96
-     - 2.76
+     - 2.80
+     - 2.72
      - pass
    * - ff_high_rc_hot
      - 0.70
      - 0.79
-     - 4.39 (void)
-     - 4.02
+     - 4.52
+     - 4.08
      - information
    * - ff_high_rc_cold
      - 0.70
      - 0.66
-     - 3.67
-     - 3.93
+     - 3.81
+     - 4.01
      - information
 
 The delay limit (6 ns) is specified at the slow corner, so it is judged at
 the crossings with ss devices and shown for information with ff devices. The
-longest delay is 4.39 ns (ff_high_rc_hot with the simulated fast line), and
-with ss devices 4.23 ns (ss_4v1, restored). No crossing comes near the limit.
+longest delay is 4.52 ns (ff_high_rc_hot with the simulated fast line), and
+with ss devices 3.98 ns (ss_4v1, restored). No run is void.
 
-Three runs are void in signoff, and the void stands:
+The top of the input range falls below the 0.94 VBAT that the design review
+asked for at ss in three crossings: 92.0 to 92.4% at ss_low_rc_cold, 92.3 to
+93.0% at ff_3v2 and 92.4 to 93.1% at ss_low_rc_hot. The code 31 delay, which
+steps VC to 0.93 VBAT, is still 2.3 to 2.8 ns there, so no row is missed. At
+4.1 V the range now reaches 98.3 to 99.3% of VBAT.
 
-- In three runs at 4.1 V with the stand-in at 0.61 to 0.70 uA (ss_4v1 both
-  runs, ff_high_rc_hot simulated) the bench's input-range measure
-  ``cm_at_high`` finds nothing, because the differential gain never falls
-  below 80% of its peak before the common mode reaches VBAT. The range then reaches the supply,
-  which is the good case, but signoff voids the run because later lines use
-  that measure. The delay was measured and printed (the figures in the table).
-  The bench should print a range of 100% when the gain does not fall, or list
-  ``cm_at_high`` in the bench's ``may_fail``.
-
-The top of the input range falls to 92.6% of VBAT at ss_low_rc_cold and 92.9
-to 93.6% at ff_3v2 and ss_low_rc_hot, below the 0.94 VBAT that the design
-review asked for at ss. The code 31 delay, which steps VC to 0.93 VBAT, is
-still 2.3 to 2.8 ns there, so no row is missed.
+An earlier run met three void energize runs at 4.1 V (ss_4v1 and
+ff_high_rc_hot), where the input-range sweep ended at VBAT before the gain
+fell and ``cm_at_high`` found nothing. The sweep now runs to 1.1 VBAT, and
+those runs give a range and a verdict.
 
 Top-up
 ------
@@ -380,98 +367,96 @@ it with its neighbour, as the topup bench does at the signed-off corners.
      - Top-ups x CPU s
    * - ss_4v1
      - 14
-     - 33.3
+     - 38.5
      - pass
      - 91.5
      - information
-     - 478 / 511
-     - 615 / 303
-     - 64 / 60
-     - 3 x 587
+     - 478 / 510
+     - 614 / 303
+     - 65 / 61
+     - 3 x 156
    * - ff_3v2
      - 16
-     - 38.6
+     - 36.7
      - pass
      - 90.2
      - information
      - 130 / 116
-     - 200 / 99
-     - 60 / 66
-     - 2 x 602
+     - 199 / 98
+     - 55 / 62
+     - 2 x 144
    * - ss_low_rc_hot
      - 15
-     - 31.6
+     - 34.2
      - pass
      - 90.3
      - information
-     - 162 / 145
-     - 330 / 163
+     - 162 / 144
+     - 329 / 162
      - 59 / 66
-     - 2 x 613
+     - 2 x 153
    * - ff_high_rc_cold
      - 14
-     - 27.0
+     - 28.2
      - pass
      - 91.8
      - information
-     - 362 / 386
-     - 343 / 169
+     - 361 / 385
+     - 342 / 169
      - 62 / 58
-     - 3 x 642
+     - 3 x 160
 
 The search settled at every crossing and VC(Final) stays within 100 mV
-(38.6 mV at worst, ff_3v2). The sag from the strobe to SH closing is below
-0.2 mV and the peak inductor current is 13.5 mA at 3.2 V and 17.3 mA at 4.1 V.
-The efficiency row is specified at VBAT 3.5 V and none of these runs is at
-3.5 V, so the efficiency (90.2 to 91.8%) is for information.
+(38.5 mV at worst, ss_4v1). The controller made no code step after the first
+decision in any top-up (``code_step_ok`` is 1). The sag from the strobe to SH
+closing is below 0.2 mV and the peak inductor current is 13.4 to 13.5 mA at 3.2 V and
+17.3 mA at 4.1 V. The efficiency row is specified at VBAT 3.5 V and none of
+these runs is at 3.5 V, so the efficiency (90.2 to 91.8%) is for information.
+A top-up took 144 to 160 CPU seconds.
 
 The wake delay is read from the waveforms of the settled code, from WAKE
 rising to the inductor current passing 0.2 mA. Its ramp is charged from a
 mirror of PBIAS, so it goes inversely with the core current. The restored
-estimate divides the simulated delay by the temperature factor above. The
+estimate divides the simulated delay by the temperature factor above, and the
 next column scales it by the simulated core current to 0.74 and 1.50 of
-typical, the ends of the hand estimate. These are estimates, not runs. The
-longest is at ss_4v1, 478 ns simulated, about 510 ns restored and 615 ns at
-0.74 of typical, against the plan's 150 ns. The comparators stay enabled for
-that time. No row depends on it directly, but it adds to the control current.
+typical. Both are estimates. The longest is at ss_4v1, 478 ns simulated,
+about 510 ns restored and 614 ns at 0.74 of typical, against the plan's
+150 ns. The comparators stay enabled for that time, which adds to the control
+current.
 
-The control current is also an estimate. It is the idle current of VBAT_CTL
-and VLOGIC before the top-up, plus the charge of one top-up above that idle
-current spread over a vibration period (769 us). The harvest phase is left
-out. For the restored column the bias bench's idle current and the top-up
-share are scaled by the temperature factor, which overstates the hot side
-because the comparators' on time shrinks as the current grows. The row (at
-most 100 nA) is specified at VBAT 3.5 V and typical only, so the figures are
-for information. The highest restored estimate is 66 nA (ff_3v2 and
-ss_low_rc_hot). The ff corner itself was not run here. The last CI run's cycle
-figure at ff (78.7 nA), scaled as a whole by the 70 C factor of 1.12, gives
-88 nA.
+The control current is also an estimate. It is the bias bench's idle supply
+current plus the charge that VBAT_CTL and VLOGIC draw for one top-up above
+idle, spread over a vibration period (769 us). The idle current is taken from
+the bias bench because with the 1 us idle step the top-up waveform holds only
+nine points before WAKE and its supply current rings there. This leaves out
+the idle current of the rest of the macro, which was 1.4 to 5.7 nA in the
+earlier run. The restored column scales the whole estimate by the temperature
+factor. The row (at most 100 nA) is specified at VBAT 3.5 V and typical only,
+so the figures are for information. The highest is 66 nA restored
+(ss_low_rc_hot).
 
 The energize phase, from SP on to the inductor current peak, lasts 79 to
 80 ns in the code 16 runs of all four crossings. The SP limit timer is sized
-at about 1.3 times the energize time with low passives. At ss_low_rc_hot with
-the coefficient restored its resistor is about 11% lower, which would leave
-about 1.16 times. We did not measure the limit itself.
+at about 1.3 times the energize time with low passives, and at ss_low_rc_hot
+with the coefficient restored its resistor is about 11% lower, which would
+leave about 1.16 times. We did not measure the limit itself.
 
 Outcome
 -------
 
-No row is missed at any crossing that was run. What stands:
+No row is missed and no run is void at any crossing that was run. What
+stands:
 
-- Three energize runs at 4.1 V are void in signoff because the bench's
-  input-range measure finds nothing when the range reaches VBAT. The delays
-  were printed and are within the limit. The fix belongs in the energize
-  bench.
-- The energize bench's stand-in picks its resistor by supply, which is wrong
-  at every crossing. The crossings run sets it through ``--at feed_l``.
 - At 4.1 V the fast bias line drops to 0.65 of typical (0.61 restored) at
   ss_4v1, because XCC over-cancels the wake kick on ``nbias_copy``. The fix
   belongs in the bias block.
-- The input range of the energize comparator tops out at 92.6 to 93.6% of VBAT
-  with low passives and at ff_3v2, below the 94% asked for at ss, with the code
-  31 delay unaffected.
-- The wake delay reaches 478 ns at ss_4v1 (about 615 ns at 0.74 of typical,
+- The input range of the energize comparator tops out at 92.0 to 93.1% of
+  VBAT with low passives and at ff_3v2, below the 94% asked for at ss, with
+  the code 31 delay unaffected.
+- The wake delay reaches 478 ns at ss_4v1 (about 614 ns at 0.74 of typical,
   estimated), three times the plan's 150 ns.
+- The energize bench's stand-in picks its resistor by supply, which is wrong
+  at every crossing. The crossings run sets it through ``--at feed_l``.
 
 What was not run
 ----------------
@@ -480,7 +465,7 @@ What was not run
   ss_low_rc_cold and ff_high_rc_hot.
 - Every top-up crossing runs at 3.2 or 4.1 V, so the efficiency row (VBAT
   3.5 V) was not judged at any crossing.
-- The cycle bench (harvest ratio, net gain and the control current) was not
-  run at any crossing. The control current above is an estimate from the
-  top-up waveforms.
-- No mismatch samples were run at the crossings.
+- The cycle bench and the skip bench were not run at any crossing. The
+  control current above is an estimate from the top-up waveforms and the bias
+  bench.
+- No mismatch samples and no extracted layout were run at the crossings.

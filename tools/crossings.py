@@ -375,9 +375,11 @@ def topup_table(out, spec, rows):
             efficiency = verdict(status.get("topup_efficiency"))
         tc = tc_factor(corner["temp"])
         core = bias[name]["core_na"] / bias["tt"]["core_na"]
+        # Take the idle current from the bias bench. With the 1 us idle step the top-up
+        # waveform holds only nine points before WAKE, and its supply current rings there.
         topup_na = 1e-3 * figures["topup_pc"] / PERIOD
-        control = figures["idle_na"] + topup_na
-        control_restored = control + (bias[name]["supply_na"] + topup_na) * (tc - 1)
+        control = bias[name]["supply_na"] + topup_na
+        control_restored = control * tc
         lines.append([
             name, f"{int(figures['settled_code'])}",
             f"{figures['vc_final_error_mv']:.1f}", verdict(status.get("vc_final_error")),
