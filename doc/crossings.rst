@@ -133,6 +133,14 @@ the same in every call. Energize and bias ran from 01:44 to 02:00 UTC and the to
 02:00 UTC. The tables were written from the run's folders by
 ``tools/crossings.py --steps table``.
 
+After this run the tap string went back to res_high_po (w = 0.35 um, l =
+3.95 um), because the res_xhigh_po string fell into its model's false solution
+in one mismatch sample of the whole sign-off (doc/failures.rst, Energize
+comparator). The energize and top-up figures below are therefore for the
+res_xhigh_po string. On the schematic at ss, with the core as it was before its
+last resize, the two strings gave the same delay to 0.02 ns (3.82 and 3.84 ns at
+code 0) and the same tap settling to 0.3 ns. The crossings were not run again.
+
 Bias
 ----
 

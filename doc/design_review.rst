@@ -126,11 +126,10 @@ and the locked limits, again worked by hand.
        -180 V when switched on, and was moved to res_high_po, which the
        specification does not name.
      - medium
-     - res_xhigh_po is restored (w = 1.41 um, l = 3.28 um a unit), and
-       XSTRING_HOLD drives the string's bottom to VBAT_CTL while it is idle,
-       so the string never floats when it is switched.
-     - Every whole-macro run voids a top-up whose tap is off its code. The
-       attempts are in doc/failures.rst.
+     - Three attempts to restore res_xhigh_po (doc/failures.rst). The string
+       stays on res_high_po, with XSTRING_HOLD driving its bottom while idle,
+       and the departure is listed as ``tap_resistor`` in signoff/pending.
+     - Every whole-macro run voids a top-up whose tap is off its code.
    * - 14
      - The model would end energize at the comparator's delay alone and miss
        the sequencer, the driver and the SW charge, about 50 mV of VC(Final).

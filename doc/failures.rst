@@ -56,25 +56,41 @@ Energize comparator
   string was moved to the linear res_high_po model (w = 0.35 um, l = 3.95 um a
   unit, the same 4.9 kohm), and the whole-macro benches now void a run whose tap
   is more than 10% of VBAT away from its code.
-- res_xhigh_po was then restored, as the specification names it. The model's
-  body factor 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) turns negative near
-  bq2 V Efac = 9, which is about 25 V across one w = 1.41 um, l = 3.28 um unit
-  (4.89 kohm at tt), far above the 0.1 V that a unit carries. The attempts, each
-  one whole-macro top-up at code 16 with the tap check on:
+- res_xhigh_po was then tried again, as the specification names it, with
+  w = 1.41 um and l = 3.28 um a unit (4.89 kohm at tt). The model's body factor
+  1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) turns negative near bq2 V Efac = 9,
+  which is about 25 V across one such unit, far above the 0.1 V that a unit
+  carries, but Newton can still throw string nodes to hundreds of volts when
+  the tree's gates switch. The attempts:
 
-  1. The string as it was before the move (bottom switch only, so the idle
-     string floated up to VBAT_CTL through 380 kohm), with the old bond-wire
-     model and step cap: the tap reached its code and VC(Final) was 3.5266 V at
-     tt, against 3.5259 V with res_high_po. The false solution did not come
-     back in this run, so its trigger was not isolated.
-  2. The same string with the damped bond wires and the 2 ns step cap: 3.5262 V
-     at tt.
-  3. XSTRING_HOLD added, a minimum PMOS that drives the string's bottom to
-     VBAT_CTL while EN is low, so the string is never left floating when the
-     switch closes: 3.5262 / 3.2366 / 4.1203 V at tt / ss / ff, within 1 mV of
-     the res_high_po string at each corner. This is the circuit kept. The
-     schematic's energize delay at ss is 3.82 / 3.54 ns at codes 0 / 31, as
-     with res_high_po.
+  1. The string as first drawn, with only the bottom switch, so the idle string
+     floated up to VBAT_CTL through 380 kohm. It fell into the false solution in
+     the first whole-macro runs (above). With the damped bond wires it passed
+     one top-up at tt, code 16 (VC(Final) 3.5262 V against 3.5254 V with
+     res_high_po).
+  2. XSTRING_HOLD added, a minimum PMOS that drives the string's bottom to
+     VBAT_CTL while EN is low, so that the string is never left floating when
+     it is switched. One top-up at code 16 passed at tt, ss and ff (within 1 mV
+     of res_high_po), and the drawn block passed DRC, LVS and its extracted
+     delay (5.24 / 4.81 ns at ss). The whole sign-off then failed: in mismatch
+     sample 4 at tt, under signoff's start-up file (ngbehavior=hsa), the string
+     fell into the false solution during the VBAT ramp, when the code's level
+     shifters switched the tree (S15 at -333 V, S8 at -144 V, the bottom at
+     +4.2 V), and the tap sat at 1.92 V instead of 2.43 V for the rest of the
+     run. The run repeats exactly.
+  3. The same circuit with the longest time step held at 100 ns, as before the
+     benches were made faster: that sample passed (tap at 3.42 V at 10 us, as
+     with res_high_po). Only a time-step cap then keeps the solver out of the
+     false solution, no feature of the circuit does, and the whole set would
+     cost about 1.4 times the CPU time. Not kept.
+
+  The string is back on res_high_po (w = 0.35 um, l = 3.95 um), with
+  XSTRING_HOLD kept. The res_xhigh_po tap stays open in signoff/pending. Its
+  best result is attempt 2, which met every row in every run but one.
+  A longer body was not tried as a fourth attempt: with the unit's resistance
+  fixed by the code step, a longer unit must also be wider, and the string's
+  capacitance grows with the square of the width, while the extracted tap
+  already settles in 163 ns at ss, code 0.
 
 Energize comparator layout
 --------------------------
@@ -105,7 +121,8 @@ netlist at ss.
   B 0.06, and TAP to ground almost nothing. The first inverter was mirrored so
   that its Y gate stub no longer runs between two YB stubs (1.30 to 0.66 fF),
   XOUT1_P went from W = 1 to 1.5 um so that Y trips near mid-rail, and the tail
-  from W = 50 to 55 um. The extracted delay is 5.24 / 4.81 ns at codes 0 / 31.
+  from W = 50 to 55 um. The extracted delay came to 5.24 / 4.81 ns at codes
+  0 / 31, and is 5.26 / 4.82 ns with the res_high_po string.
 - Gaps of one track between A and B, and around Y, made the delay worse (5.93
   to 5.96 ns), because every stub that crossed the gap grew longer. They were
   dropped.

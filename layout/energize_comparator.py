@@ -6,9 +6,9 @@ from pathlib import Path
 import gdstk
 
 # STRING UNIT
-RES_KIND = "sky130_fd_pr__res_xhigh_po"
-RES_W = 1.41
-RES_L = 3.28
+RES_KIND = "sky130_fd_pr__res_high_po"
+RES_W = 0.35
+RES_L = 3.95
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/energize_comparator.spice"
