@@ -22,6 +22,7 @@ TAP_SETTLED = 140e-9        # after WAKE, the slowest tap settling (ss, code 0)
 RESET_RELEASE = 15e-6
 REMNANT_START = 11e-6       # after the 10 us VBAT ramp
 COSIM_LINK = "controller_cosim.vvp"
+STOP_AFTER = 0.1e-6         # run on after SH closes, past the reading of the code pins 50 ns after READY falls
 
 VECTORS = {
     "vc": "v(vc_pkg)",
@@ -256,7 +257,7 @@ def topup_figures(table, corner, loaded_code):
 def topup_run(corner, code, workdir):
     """One top-up at code, warm-started, from the remnant VC(min) after the VBAT ramp."""
     remnant = corner.vdd * (CMIN + CP)
-    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, remnant, 1e-3, 0, "DATA_FILE", stop_after=1e-6)
+    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, remnant, 1e-3, 0, "DATA_FILE", stop_after=STOP_AFTER)
     table, cpu = simulate(text, workdir, f"topup_code{code}")
     figures = topup_figures(table, corner, code)
     figures["cpu_s"] = cpu
