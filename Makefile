@@ -57,7 +57,7 @@ cycle: build
 	signoff sim $(CONFIG) cycle --corner tt
 
 topup: build
-	signoff sim $(CONFIG) topup --corner tt
+	signoff sim $(CONFIG) topup --corner tt --samples 0
 
 # Outside CI: each block's shortest bench at the crossings of supply, temperature and passives
 crossings: build

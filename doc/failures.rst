@@ -242,7 +242,14 @@ Benches
      figures. A whole two-cycle run went from 370 to 214 s with harvest and net
      gain unchanged to 0.001%.
 
-  2, 3 (at 2 ns) and 4 are kept. trtol stays at 1 (see above).
+  5. With 4, the run ended 0.1 us after SH closes instead of 1 us: a third of
+     a top-up's time points had come after SH closed, under the step cap. In
+     CI, with the other benches beside it, a top-up then cost 92 to 132 s.
+  6. With 5, corners 4 ns apart: 5 to 11% less CPU time at tt, ss and ff, with
+     VC(Final) within 0.7 mV. Not kept, because the cap was put in against an
+     8 ns step over the strobe.
+
+  2, 3 (at 2 ns), 4 and 5 are kept. trtol stays at 1 (see above).
 - A run folder with capitals in its path gave a controller that never loaded.
   ngspice lowers the case of d_cosim's sim_args, Icarus could not open the
   file, and ngspice went on with warnings and every controller output at 0 (one

@@ -29,48 +29,75 @@ Harvesters" (sections III to V) to the g5v0d10v5 devices of sky130A.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), simulated in
-ngspice 45 by `signoff run signoff/harvester.toml` in the last CI run with the kit's sky130A models,
-the controller in Icarus through d_cosim, and the off-chip parts of
+The figures below come from the last CI run (`.ci/run` on a fresh clone of
+commit 6e8f7af, 2026-12-21), simulated in ngspice 45 with the kit's sky130A
+models by `signoff run` on the two configurations in signoff/. The energize
+comparator with its tap is drawn, and every bench simulates its extracted
+netlist (capacitance only). The other blocks are simulated as schematic, with
+junction areas and estimated wire loads, and the controller runs in Icarus
+through d_cosim. The whole-macro benches use the off-chip parts of
 benches/offchip.spice. The corners are tt (3.5 V, 27 C), ss (3.2 V, 0 C, high
 resistors and capacitors) and ff (4.1 V, 70 C, low). Mismatch is 8 seeded
 samples at tt.
 
-| Row | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| VC(Final) error at the settled code | at most 100 mV | 24.9 / 33.1 / 26.1 mV | tt / ss / ff | topup |
-| VC(Final) error, untrimmed mismatch | at most 100 mV | 22.8 to 57.8 mV | tt, 8 samples | topup |
-| Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.1 / 91.6 / 90.9% | tt / ss / ff | topup |
-| Harvested energy over dC VBAT^2 | at least 95% | 99.6 / 100.0 / 99.1% | tt / ss / ff | cycle |
-| Net energy of one cycle | at least 0 nJ | 0.948 / 0.781 / 1.256 nJ | tt / ss / ff | cycle |
-| Average control current | at most 100 nA | 61.3 nA (58.4 at ss, 78.7 at ff) | tt | cycle |
-| Energize comparator delay, 100 mV overdrive | at most 6 ns | 3.82 / 3.54 ns | ss, code 0 / 31 | energize |
-| Bias start-up from the VBAT ramp | at most 200 us | 44.5 / 50.9 / 38.8 us | tt / ss / ff | bias |
-| Peak return ratio of the bias loop | at most 0.8 | 0.31 / 0.30 / 0.32 | tt / ss / ff | bias |
+| Row | Limit | Result | Where | Source | Bench |
+|---|---|---|---|---|---|
+| VC(Final) error at the settled code | at most 100 mV | 28.7 / 37.2 / 26.1 mV | tt / ss / ff | schematic, extracted comparator | topup |
+| VC(Final) error, untrimmed mismatch | at most 100 mV | 23.6 to 44.4 mV | tt, 8 samples | schematic, extracted comparator | topup |
+| Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.1 / 91.5 / 90.9% | tt / ss / ff | schematic, extracted comparator | topup |
+| Harvested energy over dC VBAT^2 | at least 95% | 99.7 / 98.8 / 99.0% | tt / ss / ff | schematic, extracted comparator | cycle |
+| Net energy of one cycle | at least 0 nJ | 0.947 / 0.771 / 1.253 nJ | tt / ss / ff | schematic, extracted comparator | cycle |
+| Average control current | at most 100 nA | 61.8 nA (63.2 at ss, 79.4 at ff) | tt | schematic, extracted comparator | cycle |
+| Energize comparator delay, 100 mV overdrive | at most 6 ns | 5.26 / 4.82 ns | ss, code 0 / 31 | extracted | energize |
+| Bias start-up from the VBAT ramp | at most 200 us | 44.5 / 50.9 / 38.8 us | tt / ss / ff | schematic | bias |
+| Peak return ratio of the bias loop | at most 0.8 | 0.31 / 0.30 / 0.32 | tt / ss / ff | schematic | bias |
+| Wake length after a skipped top-up (own row) | at most 2 us | 0.31 us | tt | schematic, extracted comparator | skip |
+| Control current over a skipped cycle (own row) | at most 100 nA | 39.6 nA | tt | schematic, extracted comparator | skip |
 
-The model rows (net gain at least 0.1 nJ, agreement within 40 mV), the logic
-bench, the reset test and the flow are not built yet and stand in
-`signoff/pending` with the drawn comparator and the planted faults. The energize
-delay and the top-up efficiency are held to the extracted comparator in the
-specification, and are shown here on the schematic.
+The drawn block (layout/energize_comparator.py, 156 by 58 um, 9124 um2) has no
+DRC error in KLayout's deck or in Magic's full rules and matches its schematic
+in LVS, and `signoff run signoff/energize_comparator.toml` ends SIGNOFF PASS
+with both of its planted faults caught. The last two rows are the project's
+own, not the specification's.
+
+`signoff run signoff/harvester.toml` ends SIGNOFF OPEN. The model rows (net
+gain at least 0.1 nJ, agreement within 40 mV), the logic bench, the reset test
+and the flow are not built yet and stand in `signoff/pending` with the two
+remaining planted faults and the datasheet. The tap string is res_high_po, not
+the res_xhigh_po that the specification names: three recorded attempts to
+restore res_xhigh_po fell into, or were held out of, the kit model's false
+solution only by a time-step cap (doc/failures.rst), so `tap_resistor` stands
+in `signoff/pending` too.
 
 Beside the rows, the benches print the figures that the design review asked
-for. At tt the top-up settles at code 15 and 16 with a peak inductor current of
-14.7 mA, VC sags by 0.20 mV between the strobe and SH closing, and the empty
-first cycle after the ramp returns 126% of dC VBAT^2 at a net gain of 0.50 nJ.
+for. At tt the top-up settles at codes 14 and 15 with a peak inductor current
+of 14.7 mA, VC moves by 0.03 mV between the strobe and SH closing, and the empty
+first cycle after the ramp returns 124% of dC VBAT^2 at a net gain of 0.54 nJ.
+In the skip run the remnant starts at 2.70 V, above the tap, the wake lasts
+0.31 us before READY ends it, the code is kept, and VC peaks 11 mV above VBAT
+in the full swing that follows, with SH closed. The extracted comparator's offset
+is 12.0 mV and its tap settles in 163 ns at ss, code 0.
 
 ![One top-up at tt](doc/topup_tt.png)
 
 The plot (doc/topup_tt.png, made by tools/plot_topup.py from the tt run of the
-topup bench) shows one top-up at the settled code. The wake delay, from WAKE to
-SP on, came out at 253 / 484 / 126 ns at tt / ss / ff, against the plan's
-150 ns, so the energize comparator stays enabled longer than planned. Its cost
-is inside the control current above.
+topup bench in the CI run above) shows one top-up at the settled code 14.
 
-The bias core measured 9.4 / 10.0 / 12.0 nA at ss / tt / ff in the bias bench.
-The part sees 0.74 to 1.50 of typical once the resistor's temperature
-coefficient, which ngspice drops, is restored, so the energize bench feeds the
-comparator's tail from a stand-in set to 0.74 of typical at ss and 1.50 at ff.
+![Energize comparator layout](doc/energize_comparator_layout.png)
+
+The layout plot (doc/energize_comparator_layout.png, made by
+tools/plot_layout.py from build/gds/energize_comparator.gds) shows the tap
+string along the bottom, the switch tree to the right, and the comparator core
+to the left with the input pair in its own ring.
+
+The corner crossings of the specification's ranges (slow and cold at both
+supplies, fast and hot at low supply, and passives against devices) were run
+once outside CI by `make crossings`, on the schematic with the res_xhigh_po
+string of the second attempt. No block missed a row there. doc/crossings.rst has the table, the run that made it, and the bias
+spread with res_xhigh_po's temperature coefficient restored (0.74 to 1.50 of
+typical) beside the simulated one, for the energize delay, the wake delay and
+the control current. The wake delay reaches 478 ns at ss and 4.1 V against the
+plan's 150 ns.
 
 ## Getting started
 
@@ -91,7 +118,9 @@ Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 listed in `signoff/pending`, which CI prints first.
 
 Other targets: `make tables` writes the gm/ID and inverter delay tables that the
-sizes cite (build/tables), `make topup` runs the top-up bench at typical, and
+sizes cite (build/tables), `make layout` draws the energize comparator
+(build/gds), `make topup` runs the top-up bench at typical, `make crossings` runs
+each block's shortest bench at the corner crossings (not part of CI), and
 `make lock` copies the locked limits from the shared lock.
 
 ## Repository
@@ -100,27 +129,35 @@ sizes cite (build/tables), `make topup` runs the top-up bench at typical, and
 |---|---|
 | spice/ | one subcircuit a block, and the top `harvester.spice` that only wires them |
 | rtl/controller.sv | the calibration controller |
-| benches/ | ngspice decks (energize, bias), the whole-macro benches (topup.py, cycle.py), off-chip models and the controller's d_cosim wrapper |
+| benches/ | ngspice decks (energize, bias), the whole-macro benches (topup.py, cycle.py, skip.py), off-chip models and the controller's d_cosim wrapper |
+| layout/ | the gdstk script of the drawn energize comparator with its tap |
+| crossings/ | the corner-crossing configuration used by `make crossings` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code and the CVAR model, and the controller's Icarus bench |
-| tools/ | table generator and the build-time copy of two standard cells from the PDK |
-| doc/ | design review findings and the failure log |
+| tests/ | pytest tests of the measurement code and the CVAR model, the controller's Icarus bench, and the planted faults (tests/faults) |
+| tools/ | table generator, the build-time copy of two standard cells from the PDK, the crossings runner and the plot scripts |
+| doc/ | design review findings, the failure log, the corner crossings and the plots |
 
 ## CI time
 
-The last whole `.ci/run` on a fresh clone, with the shared folder beside it and
-an empty HOME, took 1815 s (30 minutes) of wall time on this 8-core machine and
-ended SIGNOFF OPEN. Its spec check took 1808 s, and pytest and the controller
-bench under a minute.
+The last whole `.ci/run` (the run named under Results) took 1102 s (18
+minutes) of wall time on this 8-core machine, with 6398 CPU seconds (107
+CPU-minutes) of user and system time, and ended SIGNOFF PASS for the energize
+comparator and SIGNOFF OPEN for the harvester. The run before it, on the
+commit before, took 1271 s and 128 CPU-minutes.
 
-Two benches are slower than the plan's budget. In that run a top-up cost 218 to 271 CPU
-seconds against 90, and the cycle bench 925 to 960 CPU seconds against 780
-(two top-ups and 10 minutes), as the benches print. The causes:
+A top-up costs 92 to 132 CPU seconds in that run (`cpu_per_topup_s` of each
+search, with the other benches beside it), against 218 to 271 s in the CI run
+before these changes. Alone on this machine the same top-up at tt went from
+385 to 90 s. The changes, each checked against the figures at tt, ss and ff
+(doc/failures.rst, Benches):
 
-- ngspice cuts trtol from 7 to 1 whenever XSPICE devices (the controller's
-  bridges) are in the circuit. Restoring 7 was 2.7 times faster but gave wrong
-  switching (see doc/failures.rst), so the runs keep 1.
-- The 1 nH bond wires with their 1 pF pads ring near 5 GHz with a Q of about
-  300, which holds the step near 30 ps for the whole top-up.
-- The time step is capped at 0.5 ns for 1.2 us after each TRIG_TOP, so that the
-  strobe edge is never stepped over.
+- A 20 ohm resistor across each bond wire's 1 nH damps the pad resonance, which
+  rang near 5 GHz at a Q of 300 and held the step near 16 ps.
+- The step cap's PWL corners are 2 ns apart instead of 0.5 ns. ngspice cuts the
+  step to a tenth of the corner spacing after each corner, so the cap itself
+  held the step near 80 ps.
+- The longest step outside the top-ups is 1 us instead of 100 ns.
+- A top-up run ends 0.1 us after SH closes instead of 1 us.
+
+ngspice still cuts trtol from 7 to 1 whenever XSPICE devices are present, and
+the runs keep it at 1, because 7 gave wrong switching.
