@@ -154,8 +154,9 @@ and the locked limits, again worked by hand.
      - The CI budget assumed 1.5 CPU minutes a top-up against a measured 3.6
        to 4.5, 300 to 360 CPU minutes for the whole set.
      - medium
-     - The bond wires' pad resonance is damped and the step cap's PWL corners
-       are 2 ns apart (doc/failures.rst, Benches). Faults are aimed at the
+     - The bond wires' pad resonance is damped, the step cap's PWL corners
+       are 2 ns apart, the idle step is 1 us and a top-up run ends 0.1 us
+       after SH closes (doc/failures.rst, Benches). Faults are aimed at the
        shortest benches.
      - topup prints ``cpu_per_topup_s``. The README records CI's wall time and
        total CPU time.
