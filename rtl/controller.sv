@@ -28,9 +28,11 @@ module controller (
   assign harvest = harvest_set ^ harvest_clear;
 
   // TOP OF CVAR
+  // READY is high from wake's fall to harvest's rise, and a TRIG_TOP glitch
+  // there would start a second top-up, so it is ignored too.
   always_ff @(posedge trig_top or negedge rst_n) begin
     if (!rst_n) wake_set <= 1'b0;
-    else if (bias_ready && !harvest && !wake) wake_set <= ~(wake_clear ^ wake_abort);
+    else if (bias_ready && !harvest && !wake && !ready) wake_set <= ~(wake_clear ^ wake_abort);
   end
 
   // LATCH DECIDED
@@ -61,9 +63,13 @@ module controller (
   logic [4:0] code_base;
   logic [3:0] step_base;
   logic [5:0] code_up, code_down;
+  logic warm;
 
-  assign code_base = started ? code_q : (code_load ? code_in : 5'd16);
-  assign step_base = started ? step_q : (code_load ? 4'd1 : 4'd8);
+  // CODE_LOAD counts only once RST_N is released, so the code reads 16 in
+  // reset even while CODE_LOAD and CODE_IN are still unknown.
+  assign warm      = rst_n & code_load;
+  assign code_base = started ? code_q : (warm ? code_in : 5'd16);
+  assign step_base = started ? step_q : (warm ? 4'd1 : 4'd8);
   assign code      = code_base;
   assign code_up   = {1'b0, code_base} + {2'b00, step_base};
   assign code_down = {1'b0, code_base} - {2'b00, step_base};
