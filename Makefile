@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/harvester.toml
 
-.PHONY: all setup build tables rtl cells layout test logic pytest signoff cycle topup crossings lock clean
+.PHONY: all setup build tables rtl cells layout test logic pytest signoff cycle topup flow crossings records lock clean
 
 all: build
 
@@ -40,6 +40,11 @@ tables:
 logic: build/rtl/controller_tb.vvp
 	vvp -n $< | tee build/rtl/controller_tb.log
 	grep -q '^[0-9]* passed, 0 failed' build/rtl/controller_tb.log
+	mkdir -p build/logic
+	$(PYTHON) benches/logic.py > build/logic/figures.txt
+	cat build/logic/figures.txt
+	grep -qx 'failures = 0' build/logic/figures.txt
+	grep -qx 'reset_unknowns = 0' build/logic/figures.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +63,19 @@ cycle: build
 
 topup: build
 	signoff sim $(CONFIG) topup --corner tt --samples 0
+
+flow:
+	$(PYTHON) flow/run.py
+
+# Outside CI: the model's long records, from model bench runs at each corner
+# and at four supplies, with their plots for the datasheet
+RECORDS := build/model/records
+records: build
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model --corner tt,ss,ff --out $(RECORDS)/corners
+	signoff sim $(CONFIG) model --corner tt --at vdd=3.2,3.5,3.8,4.1 --out $(RECORDS)/supply
+	$(PYTHON) -m model.records $(RECORDS) --out $(RECORDS)
+	cp $(RECORDS)/model_settling.png $(RECORDS)/model_tracking.png $(RECORDS)/model_net_gain.png doc/
 
 # Outside CI: each block's shortest bench at the crossings of supply, temperature and passives
 crossings: build

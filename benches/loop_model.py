@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Model bench: block runs for the parameters, the loop from mid-code, and one transistor top-up for agreement."""
+
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import harvester_bench as bench  # noqa: E402
+import measure  # noqa: E402
+from model import circuit, loop, parameters, topup  # noqa: E402
+
+CYCLES = 40
+
+
+def main():
+    start = time.process_time()
+    corner = bench.Corner.from_environment()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model"))
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    def log(text):
+        print(f"# {text}", flush=True)
+
+    # PARAMETERS
+    p, stage, cpu_blocks = parameters.from_runs(corner, workdir, log)
+    (workdir / "parameters.json").write_text(json.dumps({"parameters": p.as_dict(), "power_stage": stage},
+                                                        indent=1))
+
+    # LOOP FROM MID-CODE
+    record = loop.run(p, CYCLES)
+    log("codes " + " ".join(str(code) for code in record.codes))
+    pair = record.settled_pair()
+    settle = record.cycles_to_settle()
+    if pair is None or settle is None:
+        raise measure.MeasureError(f"the loop did not settle in {CYCLES} cycles: {record.codes}")
+    settled = record.cycles[-loop.SETTLE_WINDOW:]
+
+    # AGREEMENT
+    # The transistor top-up runs at the upper code of the settled pair, from
+    # the remnant charge that the topup bench puts on CVAR.
+    code = pair[1]
+    v_start = corner.vdd * (bench.CMIN + bench.CP) / (circuit.CVAR_MAX + circuit.C_VC + p.c_sw)
+    predicted = topup.topup(p, code, v_start)
+    transistors = bench.topup_run(corner, code, workdir)
+    log(f"code {code}: model {predicted.vc_final:.4f} V, transistors {transistors['vc_final']:.4f} V, "
+        f"VC at wake {v_start:.4f} V in the model and {transistors['vc_start']:.4f} V in the transistors, "
+        f"cpu {transistors['cpu_s']:.0f} s")
+
+    # FIGURES
+    delivered = sum(topup.delivered_energy(p, loop_top, c.v_start)
+                    for c, loop_top in [(c, topup.topup(p, c.code, c.v_start)) for c in settled])
+    drawn = sum(c.drawn for c in settled)
+    returned = sum(c.returned for c in settled)
+    ideal = (circuit.CVAR_MAX - circuit.CVAR_MIN) * corner.vdd ** 2 * len(settled)
+    print(f"net_gain_nj = {1e9 * record.settled_net():.4f}")
+    print(f"settled_code = {pair[0]}")
+    print(f"cycles_to_settle = {settle}")
+    print(f"vc_final_error_mv = {1e3 * max(abs(c.vc_final - corner.vdd) for c in settled):.2f}")
+    print(f"efficiency_pct = {100 * delivered / drawn:.2f}")
+    print(f"harvest_pct = {100 * returned / ideal:.2f}")
+    print(f"control_current_na = {1e9 * loop.control_energy(p) / corner.vdd / circuit.PERIOD:.2f}")
+    print(f"agreement_code = {code}")
+    print(f"vc_final_model_v = {predicted.vc_final:.4f}")
+    print(f"vc_final_transistor_v = {transistors['vc_final']:.4f}")
+    print(f"vc_final_agreement_mv = {1e3 * abs(predicted.vc_final - transistors['vc_final']):.2f}")
+    print(f"overshoot_mv = {1e3 * (predicted.vc_sp_off - p.tap(code)):.1f}")
+    print(f"residual_il_ma = {1e3 * predicted.residual_current:.2f}")
+    cpu = time.process_time() - start + cpu_blocks + transistors["cpu_s"]
+    print(f"cpu_blocks_s = {cpu_blocks:.0f}")
+    print(f"cpu_topup_s = {transistors['cpu_s']:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, RuntimeError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,692 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+from harvester_bench import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+VIBRATION = 1.3e3               # Hz, lower edge of every noise band
+NOISE_TOP = 10e9                # Hz, far above the energize comparator's poles
+ENERGIZE_CODE = 14              # offset and noise code, next to the settled pair at tt
+ZERO_SLOPE = 1e6                # V/s, SW at about 3 ohm with iL falling at VC/L
+ZERO_MAX_STEP = 0.2e-9          # delay within 10 ps of a 20 ps cap
+LATCH_OVERDRIVE = 10e-3
+LATCH_SPAN = 10e-3              # VC - VBAT staircases run between -span and +span
+LATCH_STEP = 0.5e-3
+STROBE_PERIOD = 40e-9           # overdrive strobes, high for the first half
+STAIR_PERIOD = 20e-9            # staircase strobes
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NOISE_LINE = re.compile(r"^((onoise|inoise)_total(?:[._]\S+)?)\s*=\s*(\S+)\s*$")
+
+
+# PARSING
+
+def parse_figures(text, names):
+    """Figures printed as `name = number`, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if not values:
+            raise measure.MeasureError(f"{name} is missing from the ngspice output")
+        if len(values) > 1:
+            raise measure.MeasureError(f"{name} is printed {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise measure.MeasureError(f"{name} = {values[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} = {values[0]}")
+        figures[name] = value
+    return figures
+
+
+def noise_sources(text, kind="onoise"):
+    """Integrated noise of every noise source, in V^2, from `print all` after `set sqrnoise`.
+
+    kind is onoise for the output noise and inoise for the input-referred noise. ngspice prints
+    each device's total beside its sources (m.x1.msky130_fd_pr__nfet_g5v0d10v5 beside its .id and
+    .1overf, r.x1.rbody beside its _thermal). A name that extends another by a dot or an underscore
+    is a source, and the device totals are dropped so that nothing is counted twice.
+    """
+    values = {}
+    total = None
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line)
+        if not match or match.group(2) != kind:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise measure.MeasureError(f"noise line garbled: {line.strip()}") from None
+        if match.group(1) == f"{kind}_total":
+            total = value
+        else:
+            values[match.group(1)] = value
+    names = sorted(values)
+    totals = {name for name, following in zip(names, names[1:])
+              if following.startswith(name + ".") or following.startswith(name + "_")}
+    sources = {name: value for name, value in values.items() if name not in totals}
+    if not sources:
+        raise measure.MeasureError(f"no {kind} sources in the ngspice output")
+    bad = [name for name, value in sources.items() if not math.isfinite(value)]
+    if bad:
+        raise measure.MeasureError(f"noise of {bad[0]} is not finite: was sqrnoise set?")
+    # the sources must add up to ngspice's own total, or a line was lost
+    if total is None:
+        raise measure.MeasureError(f"{kind}_total is missing from the ngspice output")
+    scale = sum(abs(value) for value in sources.values())
+    if abs(sum(sources.values()) - total) > 1e-6 * scale:
+        raise measure.MeasureError(f"{kind} sources add up to {sum(sources.values()):.4g}, not {total:.4g}")
+    return sources
+
+
+def positive_noise(sources):
+    """Sum of the positive sources, in V^2.
+
+    The kit's nfet_g5v0d10v5 gives a negative channel thermal noise when it is fully on with no
+    drain-source voltage, which a switch in its on state is. Those sources are left out, and
+    every other source, including the switch's own flicker noise, is kept.
+    """
+    total = sum(value for value in sources.values() if value > 0)
+    if total <= 0:
+        raise measure.MeasureError("no positive noise source")
+    return total
+
+
+def input_noise(text, gain):
+    """rms input-referred noise: the output noise over the band, referred through the low-frequency gain."""
+    if not gain > 0:
+        raise measure.MeasureError(f"gain {gain:g} at the noise operating point")
+    return math.sqrt(positive_noise(noise_sources(text))) / gain
+
+
+# RUNS
+
+def header(title, cells=False):
+    try:
+        lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing} is not set: run the block runs through signoff") from None
+    if cells:
+        lines.append(f".include {ROOT}/build/spice/sc_hd_cells.spice")
+    return "\n".join(lines)
+
+
+def rails(corner):
+    # The cell is a stiff source at these edges, so its 0.2 ohm and 1 uF are
+    # replaced by 10 mohm. With the 1 uF, Newton took 14 iterations a time point
+    # in the latch run.
+    return f"""
+* RAILS
+Vcell cell 0 {corner.vdd}
+Rcell cell vbat 10m noisy=0
+Vlogic_src vlogic_src 0 {corner.vlogic}
+Rlogic vlogic_src vlogic 10m noisy=0
+"""
+
+
+# The power stage's own output inverter for EN_ENERGIZE, EN_ZERO and STROBE.
+DRIVER = """
+.subckt bench_driver in out vdd vss
+XP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN out in vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+Vi_drive vbat drive_ctl 0
+"""
+
+
+def bias_cell(corner):
+    return f"""
+* BIAS
+Vi_bias vbat bias_ctl 0
+Vwake wake_src 0 {corner.vdd}
+Rwake wake_src wake 1k noisy=0
+Cw_wake wake 0 20f
+Xbias bias_ctl 0 wake nbias pbias nfast pfast bias_ready bias
+Cw_nfast nfast 0 20f
+Cw_pfast pfast 0 20f
+Xdown_bias vlogic 0 bias_ready bias_ready_l level_down
+"""
+
+
+CPU = """
+* RUN TIME
+* user and system ticks of this ngspice process, at 100 a second
+let user_ticks = `cut -d ' ' -f 14 /proc/\\$\\$/stat`
+let system_ticks = `cut -d ' ' -f 15 /proc/\\$\\$/stat`
+let cpu_s = (user_ticks + system_ticks)/100
+echo cpu_s = $&cpu_s
+"""
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.10g} {v:.10g}" for t, v in points) + ")"
+
+
+def simulate(text, workdir, name, names):
+    """Writes and runs one deck, and returns its figures."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(text)
+    # stderr is kept apart because it lands in the middle of stdout lines
+    with open(log_path, "w") as log, open(workdir / f"{name}.err", "w") as err:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=err, cwd=workdir)
+        except OSError as error:
+            raise measure.MeasureError(f"cannot run ngspice: {error}") from None
+    output = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {deck_path}, see {log_path} and {name}.err")
+    try:
+        return parse_figures(output, list(names) + ["cpu_s"]), output
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{log_path}: {error}") from None
+
+
+def check_bias(figures, corner, log_name):
+    if figures["bias_ready_v"] < corner.vdd / 2:
+        raise measure.MeasureError(f"{log_name}: BIAS_READY low, the bias core is off in its operating point")
+
+
+def keep(figures, names):
+    return {name: figures[name] for name in list(names) + ["cpu_s"]}
+
+
+# ENERGIZE COMPARATOR
+
+def energize_comparator(corner, workdir):
+    vdd = corner.vdd
+    half = vdd / 2
+    codes = "\n".join(f"Vcode{bit} code{bit}_src 0 0\nRcode{bit} code{bit}_src code{bit} 1k noisy=0"
+                      for bit in range(4, -1, -1))
+
+    def set_code(code):
+        return "\n".join(f"alter vcode{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1))
+
+    ramp = 20e3                 # V/s on VC, 0.2 mV of delay error against a DC sweep at tt
+    span = 40e-3
+    ramp_end = 0.1e-6 + 2 * span / ramp
+    text = f"""{header("energize comparator block run")}
+{rails(corner)}{DRIVER}{bias_cell(corner)}
+* ZERO-CURRENT COMPARATOR
+* It shares PFAST and is off while VC rises.
+Vi_zero vbat zero_ctl 0
+Vzero_en zero_en_src 0 {vdd}
+Rzero_en zero_en_src zero_en_in 1k noisy=0
+Xzero_driver zero_en_in zero_en drive_ctl 0 bench_driver
+Rsw sw 0 3 noisy=0
+Xzero zero_ctl 0 sw zero_en nfast pfast zero zero_current_comparator
+Czero zero 0 20f
+
+* ENABLE AND CODE
+Ven en_src 0 0
+Ren en_src en_in 1k noisy=0
+Xen_driver en_in en drive_ctl 0 bench_driver
+{codes}
+
+* VC
+Vvc vc_src 0 dc {0.7 * vdd:.6g} ac 1 {pwl([(0, 0.7 * vdd)])}
+Rvc vc_src vc 100 noisy=0
+Cvc vc 0 2p
+
+* DUT
+Vi_dut vbat dut_ctl 0
+Xdut dut_ctl 0 vc code4 code3 code2 code1 code0 en nfast pfast trip energize_comparator
+Ctrip trip 0 20f $ sequencer input
+Cw_trip trip 0 10f
+
+.control
+set num_threads=1
+set sqrnoise
+
+* TAPS
+op
+let bias_ready_v = v(bias_ready)
+echo bias_ready_v = $&bias_ready_v
+let tap_low_v = v(xdut.tap)
+echo tap_low_v = $&tap_low_v
+{set_code(31)}
+op
+let tap_high_v = v(xdut.tap)
+echo tap_high_v = $&tap_high_v
+{set_code(ENERGIZE_CODE)}
+op
+let tap = v(xdut.tap)
+set tap = $&tap
+
+* SUPPLY
+* mean of the two states, VC 100 mV either side of the tap
+let vc_below = $tap - 0.1
+alter vvc dc=$&vc_below
+op
+let supply = i(vi_dut)
+set supply_below = $&supply
+let vc_above = $tap + 0.1
+alter vvc dc=$&vc_above
+op
+let supply_a = ($supply_below + i(vi_dut))/2
+echo supply_a = $&supply_a
+
+* OFFSET
+let ramp_start = $tap - {span}
+let ramp_stop = $tap + {span}
+alter @vvc[pwl] = [ 0 $&ramp_start 100n $&ramp_start {ramp_end:.6g} $&ramp_stop ]
+tran 1n {ramp_end:.6g} 0 10n
+meas tran vc_trip find v(vc) when v(trip)={half} rise=1
+meas tran tap_trip find v(xdut.tap) when v(trip)={half} rise=1
+let offset_v = vc_trip - tap_trip
+echo offset_v = $&offset_v
+
+* NOISE
+* VC sits at the trip point and the output is taken at Y, the first node
+* after the pair that is still linear there. The output noise is integrated
+* from the vibration frequency, below which wander acts as offset that the
+* code loop absorbs, to well above the comparator's poles, so the band is set
+* by the comparator's own response. Referred through the low-frequency gain,
+* this is an estimate of the noise that the comparator adds to its trip point.
+alter vvc dc=$&vc_trip
+op
+let noise_y_v = v(xdut.y)
+echo noise_y_v = $&noise_y_v
+ac lin 1 {VIBRATION:g} {VIBRATION:g}
+let noise_gain = mag(v(xdut.y))
+echo noise_gain = $&noise_gain
+noise v(xdut.y) vvc dec 10 {VIBRATION:g} {NOISE_TOP:g} 1
+print all
+{CPU}
+.endc
+.end
+"""
+    names = ["bias_ready_v", "tap_low_v", "tap_high_v", "supply_a", "offset_v", "noise_y_v", "noise_gain"]
+    figures, output = simulate(text, workdir, "block_energize", names)
+    check_bias(figures, corner, "block_energize")
+    if not 0.1 * vdd < figures["noise_y_v"] < 0.9 * vdd:
+        raise measure.MeasureError(f"block_energize: Y at {figures['noise_y_v']:.3f} V at the trip point, "
+                                   "outside its linear range")
+    figures["noise_v"] = input_noise(output, figures["noise_gain"])
+    return keep(figures, ["tap_low_v", "tap_high_v", "offset_v", "noise_v", "supply_a"])
+
+
+# ZERO-CURRENT COMPARATOR
+
+def zero_current_comparator(corner, workdir, slope_v_per_s=ZERO_SLOPE):
+    vdd = corner.vdd
+    half = vdd / 2
+    start, stop = -0.1, 0.02
+    slow = 10e3                 # V/s for the threshold
+    slow_end = 0.1e-6 + (stop - start) / slow
+    enable = 10e-9
+    fast_end = enable + (stop - start) / slope_v_per_s + 20e-9
+    slow_sw = pwl([(0, start), (0.1e-6, start), (slow_end, stop)])
+    fast_sw = [(0, start), (enable, start), (fast_end, stop + slope_v_per_s * 20e-9)]
+    # driver input, so EN is high where this is low
+    fast_en = [(0, vdd), (enable - 1e-9, vdd), (enable, 0)]
+
+    def vector(points):
+        return "[ " + " ".join(f"{t:.10g} {v:.10g}" for t, v in points) + " ]"
+
+    text = f"""{header("zero-current comparator block run")}
+{rails(corner)}{DRIVER}{bias_cell(corner)}
+* ENABLE
+Ven en_src 0 0
+Ren en_src en_in 1k noisy=0
+Xen_driver en_in en drive_ctl 0 bench_driver
+
+* SW
+* SN's 3 ohm and the SW node capacitance
+Vsw sw_src 0 dc {start} {slow_sw}
+Rsw sw_src sw 3 noisy=0
+Csw sw 0 6p
+
+* DUT
+Vi_dut vbat dut_ctl 0
+Xdut dut_ctl 0 sw en nfast pfast zero zero_current_comparator
+Czero zero 0 20f
+
+.control
+set num_threads=1
+op
+let bias_ready_v = v(bias_ready)
+echo bias_ready_v = $&bias_ready_v
+
+* THRESHOLD
+tran 1n {slow_end + 20e-9:.6g} 0 20n
+meas tran sw_trip find v(sw) when v(zero)={half} rise=1
+let threshold_v = sw_trip
+echo threshold_v = $&threshold_v
+set threshold = $&sw_trip
+
+* DELAY AND SUPPLY
+* enabled at SN turn-on, with SW rising at the de-energize slope
+alter @vsw[pwl] = {vector(fast_sw)}
+alter @ven[pwl] = {vector(fast_en)}
+tran 10p {fast_end:.6g} 0 {ZERO_MAX_STEP:g}
+meas tran enabled when v(en)={half} rise=1
+meas tran delay trig v(sw) val=$threshold rise=1 targ v(zero) val={half} rise=1
+meas tran tripped when v(zero)={half} rise=1
+meas tran supply avg i(vi_dut) from=$&enabled to=$&tripped
+let delay_s = delay
+echo delay_s = $&delay_s
+let supply_a = supply
+echo supply_a = $&supply_a
+{CPU}
+.endc
+.end
+"""
+    names = ["bias_ready_v", "threshold_v", "delay_s", "supply_a"]
+    figures, _ = simulate(text, workdir, "block_zero", names)
+    check_bias(figures, corner, "block_zero")
+    return keep(figures, ["threshold_v", "delay_s", "supply_a"])
+
+
+# STROBED LATCH
+
+def flip_point(levels, decisions, before):
+    """VC - VBAT halfway between the last level that kept DECISION at `before` and the first that flipped it."""
+    state = "high" if before else "low"
+    if decisions[0] != before:
+        raise measure.MeasureError(f"DECISION is not {state} at the start of the staircase, "
+                                   f"{1e3 * levels[0]:+.2f} mV")
+    for k in range(1, len(levels)):
+        if decisions[k] != before:
+            return (levels[k - 1] + levels[k]) / 2
+    raise measure.MeasureError(f"DECISION stayed {state} from {1e3 * levels[0]:+.2f} to {1e3 * levels[-1]:+.2f} mV")
+
+
+def latch_offset(up_levels, up_decisions, down_levels, down_decisions):
+    """Offset and memory of the latch from an upward and a downward staircase.
+
+    The upward staircase flips DECISION after a low decision and the downward one after a high
+    decision. The offset is the mean of the two flip points, and the memory is half their spread
+    (positive when the latch leans away from its previous decision).
+    """
+    after_low = flip_point(up_levels, up_decisions, False)
+    after_high = flip_point(down_levels, down_decisions, True)
+    return (after_low + after_high) / 2, (after_high - after_low) / 2
+
+
+def strobe_schedule():
+    """Strobe times and VC - VBAT levels: three decisions at the overdrive, then the two staircases."""
+    steps = round(2 * LATCH_SPAN / LATCH_STEP)
+    up = [-LATCH_SPAN + k * LATCH_STEP for k in range(steps + 1)]
+    schedule = []
+    t = 20e-9
+    for level in [-LATCH_OVERDRIVE, LATCH_OVERDRIVE, -LATCH_OVERDRIVE]:
+        schedule.append((t, level, STROBE_PERIOD))
+        t += STROBE_PERIOD
+    for level in up + up[::-1]:
+        schedule.append((t, level, STAIR_PERIOD))
+        t += STAIR_PERIOD
+    return schedule, len(up)
+
+
+def strobed_latch(corner, workdir):
+    vdd = corner.vdd
+    half = vdd / 2
+    schedule, count = strobe_schedule()
+    end = schedule[-1][0] + schedule[-1][2]
+
+    # VC moves in the reset phase, a quarter period before the next strobe
+    vc_points = [(0, vdd + schedule[0][1])]
+    for (_, previous, _), (t, level, period) in zip(schedule, schedule[1:]):
+        vc_points += [(t - period / 4, vdd + previous), (t - period / 4 + 1e-9, vdd + level)]
+    # driver input, so STROBE is high where this is low
+    strobe_points = [(0, vdd)]
+    for t, _, period in schedule:
+        strobe_points += [(t - 1e-9, vdd), (t, 0), (t + period / 2 - 1e-9, 0), (t + period / 2, vdd)]
+
+    rising, falling = schedule[1][0], schedule[2][0]
+    before_rise, before_fall = f"{rising - 2e-9:.6g}", f"{falling - 2e-9:.6g}"
+    after_fall = f"{falling + STROBE_PERIOD - 2e-9:.6g}"
+    data = Path(workdir) / "block_latch.txt"
+    # At the default reltol of 1e-3, Newton stops within 3.5 mV on the 3.5 V
+    # nodes, and some strobes were decided 6 mV from the flip point. 1e-5 gives
+    # the same flips as 1e-4.
+    text = f"""{header("strobed latch block run")}
+.option reltol=1e-4
+{rails(corner)}{DRIVER}
+* STROBE
+Vstrobe strobe_src 0 dc {vdd} {pwl(strobe_points)}
+Rstrobe strobe_src strobe_in 1k noisy=0
+Xstrobe_driver strobe_in strobe drive_ctl 0 bench_driver
+Cw_strobe strobe 0 10f
+
+* VC
+* CVAR at its minimum behind the bond wire
+Vvc vc_src 0 dc {vdd} ac 1 {pwl(vc_points)}
+Rvc vc_src vc 10 noisy=0
+Cvc vc 0 100p
+
+* DUT
+Vi_dut vbat dut_ctl 0
+Xdut dut_ctl 0 vc vbat strobe decision ready strobed_latch
+Xdown_decision vlogic 0 decision decision_l level_down
+Xdown_ready vlogic 0 ready ready_l level_down
+Cw_decision decision_l 0 10f
+Cw_ready ready_l 0 10f
+* DP and DN are held near VBAT_CTL for the noise operating point only
+Rhold_p dut_ctl xdut.dp 1e12 noisy=0
+Rhold_n dut_ctl xdut.dn 1e12 noisy=0
+
+.control
+set num_threads=1
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {end:.6g} 0 1n
+wrdata {data} v(decision) v(vc) v(vbat)
+
+* DELAY
+* DECISION flips at both strobes, high then low
+meas tran delay_rise trig v(strobe) val={half} rise=1 td={before_rise} targ v(ready) val={half} rise=1 td={before_rise}
+meas tran delay_fall trig v(strobe) val={half} rise=1 td={before_fall} targ v(ready) val={half} rise=1 td={before_fall}
+meas tran decision_rise find v(decision) at={before_fall}
+meas tran decision_fall find v(decision) at={after_fall}
+let delay_s = max(delay_rise, delay_fall)
+echo delay_s = $&delay_s
+let rise_decision_v = decision_rise
+echo rise_decision_v = $&rise_decision_v
+let fall_decision_v = decision_fall
+echo fall_decision_v = $&fall_decision_v
+
+* STROBE CHARGE
+meas tran charge_rise integ i(vi_dut) from={before_rise} to={before_fall}
+meas tran charge_fall integ i(vi_dut) from={before_fall} to={after_fall}
+let strobe_charge_c = (charge_rise + charge_fall)/2
+echo strobe_charge_c = $&strobe_charge_c
+
+* INTEGRATION TIME
+* CLK rising to OUTN falling through half the supply, at the overdrive
+meas tran clock_edge when v(xdut.clk)={half} rise=1 td={before_rise}
+meas tran output_edge when v(xdut.outn)={half} fall=1 td={before_rise}
+let integration_s = output_edge - clock_edge
+echo integration_s = $&integration_s
+let band = 1/(2*integration_s)
+set band = $&band
+
+* NOISE
+* ngspice has no periodic noise analysis. The pair sets the decision while
+* it discharges DP and DN from VBAT_CTL, so that phase is held as a DC state:
+* STROBE high, VC at VBAT, and DP and DN tied to VBAT_CTL through noiseless
+* 100 ohm resistors, which keep the pair in saturation at the tail current.
+* Its input-referred density is integrated from the vibration frequency to
+* 1/(2 T), the noise bandwidth of an integrator open for T, with T the
+* integration time above. T runs into the regeneration, so the estimate errs low.
+alter rhold_p 100
+alter rhold_n 100
+alter vstrobe dc=0
+* VC's bench filter would otherwise lift the input-referred density above 160 MHz
+alter rvc 1m
+op
+let balance = v(vbat)
+alter vvc dc=$&balance
+op
+let noise_dp_v = v(xdut.dp)
+echo noise_dp_v = $&noise_dp_v
+let noise_tail_v = v(xdut.tail)
+echo noise_tail_v = $&noise_tail_v
+noise v(xdut.dp, xdut.dn) vvc dec 10 {VIBRATION:g} $band 1
+print all
+{CPU}
+.endc
+.end
+"""
+    names = ["delay_s", "rise_decision_v", "fall_decision_v", "strobe_charge_c", "integration_s",
+             "noise_dp_v", "noise_tail_v"]
+    figures, output = simulate(text, workdir, "block_latch", names)
+    if figures["rise_decision_v"] < half or figures["fall_decision_v"] > half:
+        raise measure.MeasureError(f"block_latch: DECISION did not follow {1e3 * LATCH_OVERDRIVE:.0f} mV")
+
+    table = measure.load_table(data, ["decision", "vc", "vbat"])
+    levels, decisions = [], []
+    for t, _, period in schedule[3:]:
+        vc = measure.value_at(table["time"], table["vc"], t - 1e-9)
+        vbat = measure.value_at(table["time"], table["vbat"], t - 1e-9)
+        levels.append(vc - vbat)
+        decisions.append(measure.value_at(table["time"], table["decision"], t + period / 2 - 1e-9) > half)
+    offset, _ = latch_offset(levels[:count], decisions[:count], levels[count:], decisions[count:])
+    figures["offset_v"] = offset
+    figures["noise_v"] = math.sqrt(positive_noise(noise_sources(output, "inoise")))
+    return keep(figures, ["offset_v", "noise_v", "delay_s", "strobe_charge_c"])
+
+
+# LEVEL SHIFTERS
+
+def shifters(corner, workdir):
+    vdd, vlogic = corner.vdd, corner.vlogic
+    rise, fall, end = 10e-9, 60e-9, 110e-9
+    up = pwl([(0, 0), (rise, 0), (rise + 0.3e-9, vlogic), (fall, vlogic), (fall + 0.3e-9, 0)])
+    down = pwl([(0, 0), (rise, 0), (rise + 0.5e-9, vdd), (fall, vdd), (fall + 0.5e-9, 0)])
+    text = f"""{header("level shifter block run", cells=True)}
+{rails(corner)}
+* UP
+* the controller's buffer pair, as in the macro
+Vi_buffers vlogic buffers_vlogic 0
+Vup up_src 0 dc 0 {up}
+Rup up_src up_in 1k noisy=0
+Xbuf up_in 0 0 buffers_vlogic buffers_vlogic up_true sky130_fd_sc_hd__buf_2
+Xinv up_in 0 0 buffers_vlogic buffers_vlogic up_false sky130_fd_sc_hd__inv_2
+Vi_up vbat up_ctl 0
+Xup up_ctl 0 up_true up_false up_out level_up
+Cup up_out 0 20f
+
+* DOWN
+Vi_down vlogic down_vlogic 0
+Vdown down_src 0 dc 0 {down}
+Rdown down_src down_in 1k noisy=0
+Xdown down_vlogic 0 down_in down_out level_down
+Cdown down_out 0 10f
+
+.control
+set num_threads=1
+
+* LEAKAGE
+* mean of the two resting states
+op
+let rest = i(vi_up) + i(vi_down)
+set rest_low = $&rest
+alter vup dc={vlogic}
+alter vdown dc={vdd}
+op
+let leakage_a = ($rest_low + i(vi_up) + i(vi_down))/2
+echo leakage_a = $&leakage_a
+
+* CHARGE
+tran 10p {end:.6g} 0 0.1n
+meas tran up_out_rise when v(up_out)={vdd / 2} rise=1
+meas tran up_out_fall when v(up_out)={vdd / 2} fall=1
+meas tran down_out_rise when v(down_out)={vlogic / 2} rise=1
+meas tran down_out_fall when v(down_out)={vlogic / 2} fall=1
+meas tran up_charge integ i(vi_up) from=5n to={end - 5e-9:.6g}
+meas tran logic_charge integ i(vi_buffers) from=5n to={end - 5e-9:.6g}
+meas tran down_charge integ i(vi_down) from=5n to={end - 5e-9:.6g}
+let up_charge_c = up_charge
+echo up_charge_c = $&up_charge_c
+let logic_charge_c = logic_charge
+echo logic_charge_c = $&logic_charge_c
+let down_charge_c = down_charge
+echo down_charge_c = $&down_charge_c
+let up_width_s = up_out_fall - up_out_rise
+echo up_width_s = $&up_width_s
+let down_width_s = down_out_fall - down_out_rise
+echo down_width_s = $&down_width_s
+{CPU}
+.endc
+.end
+"""
+    names = ["leakage_a", "up_charge_c", "logic_charge_c", "down_charge_c", "up_width_s", "down_width_s"]
+    figures, _ = simulate(text, workdir, "block_shifters", names)
+    # both edges of both shifters must have passed, or the charges mean nothing
+    for name in ("up_width_s", "down_width_s"):
+        if abs(figures[name] - (fall - rise)) > 5e-9:
+            raise measure.MeasureError(f"block_shifters: {name} = {figures[name]:.3g}, "
+                                       f"the input pulse is {fall - rise:.3g} s")
+    return keep(figures, ["up_charge_c", "logic_charge_c", "down_charge_c", "leakage_a"])
+
+
+# BIAS
+
+def bias(corner, workdir):
+    text = f"""{header("bias block run")}
+{rails(corner)}{bias_cell(corner)}
+.control
+set num_threads=1
+alter vwake dc=0
+op
+let bias_ready_v = v(bias_ready)
+echo bias_ready_v = $&bias_ready_v
+let idle_a = i(vi_bias)
+echo idle_a = $&idle_a
+set idle = $&idle_a
+alter vwake dc={corner.vdd}
+op
+let wake_a = i(vi_bias) - $idle
+echo wake_a = $&wake_a
+{CPU}
+.endc
+.end
+"""
+    figures, _ = simulate(text, workdir, "block_bias", ["bias_ready_v", "idle_a", "wake_a"])
+    check_bias(figures, corner, "block_bias")
+    return keep(figures, ["idle_a", "wake_a"])
+
+
+# COMMAND
+
+BLOCKS = {
+    "energize_comparator": energize_comparator,
+    "zero_current_comparator": zero_current_comparator,
+    "strobed_latch": strobed_latch,
+    "shifters": shifters,
+    "bias": bias,
+}
+
+
+def main():
+    corner = Corner.from_environment()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    total = 0.0
+    for name, run in BLOCKS.items():
+        if len(sys.argv) > 1 and name not in sys.argv[1:]:
+            continue
+        figures = run(corner, workdir)
+        total += figures["cpu_s"]
+        for key, value in figures.items():
+            print(f"{name}.{key} = {value:.6g}")
+    print(f"cpu_s = {total:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,132 @@
+"""One top-up: the energize and de-energize phases of LX and CVAR, then the SW charge shared through SD."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+from model import circuit
+
+MAX_STEP = 0.5e-9
+TOLERANCES = {"rtol": 1e-9, "atol": 1e-13}
+
+
+@dataclass
+class TopUp:
+    vc_final: float         # VC at the strobe
+    skipped: bool           # VC was above the tap at the end of the wake delay
+    vc_sp_off: float
+    peak_current: float
+    residual_current: float  # LX current when SN opens
+    sp_charge: float        # through SP from the cell, SW charging included
+    energize_time: float
+    deenergize_time: float
+
+
+def phase(equations, state, duration=None, event=None):
+    """Integrates one phase, until `duration` has passed or `event` crosses zero."""
+    if event is not None:
+        event.terminal = True
+    span = duration if duration is not None else 2e-6
+    result = solve_ivp(equations, (0, span), state, events=event, max_step=MAX_STEP, **TOLERANCES)
+    if not result.success:
+        raise RuntimeError(f"phase did not integrate: {result.message}")
+    if event is not None and duration is None:
+        if result.status != 1:
+            raise RuntimeError("phase ended without its event")
+        return result.y_events[0][0], result.t_events[0][0]
+    return result.y[:, -1], result.t[-1]
+
+
+def topup(p, code, v_start, cvar=circuit.CVAR_MAX, trip_noise=0.0):
+    """Top-up at `code` from VC = v_start, with SW joined to VC through SD beforehand."""
+    c = cvar + circuit.C_VC
+    r_loop = circuit.R_L + 2 * circuit.R_BOND
+    v_trip = p.tap(code) + p.energize_offset + trip_noise
+    if v_start >= v_trip:
+        return TopUp(v_start, True, v_start, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+    # ENERGIZE
+    # SP charges SW from VC to VBAT, then LX and CVAR ring up from the cell
+    # until VC crosses the trip point. SP opens after the whole delay from the
+    # crossing to its gate, measured at the slope VC has in the macro.
+    def energize(t, y):
+        vc, i = y
+        return [i / c, (p.vbat - i * (p.r_sp + r_loop) - vc) / circuit.L]
+
+    def tap_reached(t, y):
+        return y[0] - v_trip
+    tap_reached.direction = 1
+
+    state, t_cross = phase(energize, [v_start, 0.0], event=tap_reached)
+    state, _ = phase(energize, state, duration=p.trip_to_sp_off)
+    vc, i = state
+    sp_charge = p.c_sw * (p.vbat - v_start) + c * (vc - v_start)
+    vc_sp_off, peak = vc, i
+    energize_time = t_cross + p.trip_to_sp_off
+
+    # SWING AND DEAD TIME
+    # LX sweeps SW's charge into CVAR as SW falls to SN's body diode, which
+    # carries the current until SN's gate is up.
+    sw = p.vbat - i * p.r_sp
+
+    def swing(t, y):
+        vc, i, sw = y
+        return [i / c, (sw - i * r_loop - vc) / circuit.L, -i / p.c_sw]
+
+    def at_diode(t, y):
+        return y[2] + p.v_diode
+    at_diode.terminal = True
+    at_diode.direction = -1
+
+    result = solve_ivp(swing, (0, p.dead_time), [vc, i, sw], events=at_diode, max_step=MAX_STEP / 10,
+                       **TOLERANCES)
+    vc, i, sw = result.y[:, -1]
+    spent = result.t[-1]
+    if result.status == 1:
+        def diode(t, y):
+            vc, i = y
+            return [i / c, (-p.v_diode - i * r_loop - vc) / circuit.L]
+        (vc, i), _ = phase(diode, [vc, i], duration=p.dead_time - spent)
+
+    # DE-ENERGIZE
+    # SN grounds SW. ZERO rises when SW = -i R_SN comes up to the comparator's
+    # threshold, and SN opens after the comparator's and the sequencer's delays.
+    def deenergize(t, y):
+        vc, i = y
+        return [i / c, (-i * (p.r_sn + r_loop) - vc) / circuit.L]
+
+    def zero_reached(t, y):
+        return -y[1] * p.r_sn - p.zero_threshold
+    zero_reached.direction = 1
+
+    (vc, i), t_zero = phase(deenergize, [vc, i], event=zero_reached)
+    (vc, i), _ = phase(deenergize, [vc, i], duration=p.zero_delay + p.zero_to_sn_off)
+    deenergize_time = p.dead_time + t_zero + p.zero_delay + p.zero_to_sn_off
+
+    # SHARE THROUGH SD
+    # LX and SD move charge only between SW and VC, so the pair ends at one
+    # voltage with their summed charge, and the residual current's energy is
+    # spent in SD.
+    sw = -i * p.r_sn
+    vc_final = (c * vc + p.c_sw * sw) / (c + p.c_sw)
+    return TopUp(float(vc_final), False, float(vc_sp_off), float(peak), float(i), float(sp_charge),
+                 float(energize_time), float(deenergize_time))
+
+
+def drawn_energy(p, top):
+    """Energy from the cell for one top-up: SP's charge and the gate drive, both at VBAT."""
+    if top.skipped:
+        return 0.0
+    return p.vbat * (top.sp_charge + p.drive_charge)
+
+
+def delivered_energy(p, top, v_start, cvar=circuit.CVAR_MAX):
+    """Energy added to CVAR alone."""
+    return 0.5 * cvar * (top.vc_final ** 2 - v_start ** 2)
+
+
+def ideal_slope(vbat, v_start, v_tap, cvar=circuit.CVAR_MAX):
+    """dVC/dt at the tap for a lossless LC from v_start, for the datasheet's overshoot figure."""
+    omega = 1 / np.sqrt(circuit.L * (cvar + circuit.C_VC))
+    return omega * np.sqrt((vbat - v_start) ** 2 - (vbat - v_tap) ** 2)

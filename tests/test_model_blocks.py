@@ -1,0 +1,159 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+from model import blocks  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+NOISE = """\
+onoise_total = 3.0e-09
+onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5 = -1.0e-09
+onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.id = -1.5e-09
+onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.1overf = 0.5e-09
+onoise_total.m.xdut.xin.msky130_fd_pr__nfet_g5v0d10v5 = 3.0e-09
+onoise_total.m.xdut.xin.msky130_fd_pr__nfet_g5v0d10v5.id = 3.0e-09
+onoise_total_r.xdut.xr1.rbody = 1.0e-09
+onoise_total_r.xdut.xr1.rbody_thermal = 1.0e-09
+onoise_total_r.xdut.xr1.rbody_1overf = 0.0
+inoise_total = 7.0e-07
+inoise_total.m.xdut.xin.msky130_fd_pr__nfet_g5v0d10v5 = 7.0e-07
+inoise_total.m.xdut.xin.msky130_fd_pr__nfet_g5v0d10v5.id = 7.0e-07
+"""
+
+
+def log(name):
+    return (CASES / name).read_text()
+
+
+# FIGURES
+
+def test_figures_of_a_zero_current_run():
+    figures = blocks.parse_figures(log("block_zero.log"), ["threshold_v", "delay_s", "supply_a", "cpu_s"])
+    assert figures == {"threshold_v": -0.013372, "delay_s": 8.37057e-9, "supply_a": 5.30063e-5, "cpu_s": 3.3}
+
+
+def test_negative_figures_keep_their_sign():
+    figures = blocks.parse_figures(log("block_latch.log"), ["fall_decision_v"])
+    assert figures["fall_decision_v"] == -6.43869e-6
+    assert blocks.parse_figures("offset_v = -1.5E-03\n", ["offset_v"]) == {"offset_v": -1.5e-3}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(measure.MeasureError, match="offset_v is missing"):
+        blocks.parse_figures(log("block_zero.log"), ["threshold_v", "offset_v"])
+
+
+def test_empty_figure_fails():
+    # ngspice echoes an undefined vector as nothing
+    with pytest.raises(measure.MeasureError, match="delay_s is missing"):
+        blocks.parse_figures("Error: &delay_s: no such variable.\ndelay_s =\n", ["delay_s"])
+
+
+@pytest.mark.parametrize("value", ["8.37O57E-09", "$&delay_s", "nan", "-inf"])
+def test_garbled_figure_fails(value):
+    with pytest.raises(measure.MeasureError, match="delay_s"):
+        blocks.parse_figures(f"delay_s = {value}\n", ["delay_s"])
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(measure.MeasureError, match="printed 2 times"):
+        blocks.parse_figures("delay_s = 1e-9\ndelay_s = 2e-9\n", ["delay_s"])
+
+
+# NOISE
+
+def test_noise_sources_leave_out_device_totals():
+    sources = blocks.noise_sources(NOISE)
+    assert sources == {
+        "onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.id": -1.5e-9,
+        "onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.1overf": 0.5e-9,
+        "onoise_total.m.xdut.xin.msky130_fd_pr__nfet_g5v0d10v5.id": 3.0e-9,
+        "onoise_total_r.xdut.xr1.rbody_thermal": 1.0e-9,
+        "onoise_total_r.xdut.xr1.rbody_1overf": 0.0,
+    }
+    assert blocks.noise_sources(NOISE, "inoise") == {"inoise_total.m.xdut.xin.msky130_fd_pr__nfet_g5v0d10v5.id": 7e-7}
+
+
+def test_negative_sources_are_dropped():
+    assert blocks.positive_noise(blocks.noise_sources(NOISE)) == pytest.approx(4.5e-9)
+    assert blocks.input_noise(NOISE, 2.0) == pytest.approx(math.sqrt(4.5e-9) / 2)
+
+
+def test_latch_noise_of_a_run():
+    sources = blocks.noise_sources(log("block_latch.log"), "inoise")
+    assert "inoise_total.m.xdut.xmip.msky130_fd_pr__nfet_g5v0d10v5.id" in sources
+    assert "inoise_total.m.xdut.xmip.msky130_fd_pr__nfet_g5v0d10v5" not in sources
+    assert math.sqrt(blocks.positive_noise(sources)) == pytest.approx(458.173e-6, rel=1e-5)
+
+
+def test_lost_noise_line_fails():
+    text = NOISE.replace("onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.1overf = 0.5e-09\n", "")
+    with pytest.raises(measure.MeasureError, match="add up"):
+        blocks.noise_sources(text)
+
+
+def test_noise_without_sqrnoise_fails():
+    text = NOISE.replace("= -1.5e-09", "= -nan")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        blocks.noise_sources(text)
+
+
+def test_garbled_noise_line_fails():
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        blocks.noise_sources(NOISE.replace("= 0.5e-09", "= 0.5e-0x9"))
+
+
+def test_missing_noise_fails():
+    with pytest.raises(measure.MeasureError):
+        blocks.noise_sources("onoise_total = 1e-9\n")
+    with pytest.raises(measure.MeasureError, match="onoise_total is missing"):
+        blocks.noise_sources(NOISE.replace("onoise_total = 3.0e-09\n", ""))
+    with pytest.raises(measure.MeasureError, match="gain"):
+        blocks.input_noise(NOISE, 0.0)
+
+
+# LATCH FLIPS
+
+def staircase_decisions(levels, previous, after_low, after_high):
+    """Decisions of a latch whose threshold depends on its previous decision."""
+    decisions = []
+    for level in levels:
+        previous = level > (after_high if previous else after_low)
+        decisions.append(previous)
+    return decisions
+
+
+def test_offset_and_memory_of_a_latch():
+    up = [k * 0.5e-3 for k in range(-4, 5)]
+    down = up[::-1]
+    up_decisions = staircase_decisions(up, False, -0.4e-3, 0.8e-3)
+    down_decisions = staircase_decisions(down, True, -0.4e-3, 0.8e-3)
+    assert up_decisions == [False] * 4 + [True, False, True, True, True]
+    offset, memory = blocks.latch_offset(up, up_decisions, down, down_decisions)
+    assert offset == pytest.approx(0.25e-3)
+    assert memory == pytest.approx(0.5e-3)
+
+
+def test_staircase_that_starts_flipped_fails():
+    levels = [-1e-3, 0.0, 1e-3]
+    with pytest.raises(measure.MeasureError, match="not low"):
+        blocks.flip_point(levels, [True, True, True], False)
+
+
+def test_staircase_that_never_flips_fails():
+    levels = [-1e-3, 0.0, 1e-3]
+    with pytest.raises(measure.MeasureError, match="stayed low"):
+        blocks.flip_point(levels, [False, False, False], False)
+
+
+# RUNS
+
+def test_runs_need_the_signoff_files(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_HEADER"):
+        blocks.header("title")
