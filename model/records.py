@@ -55,12 +55,13 @@ def vbat_runs(runs):
 def cold_start(runs, out):
     lines = ["corner  cycles to settle  settled pair  net gain (nJ)"]
     figure, (codes, errors) = plt.subplots(2, 1, sharex=True, **FIGURE)
+    styles = iter(["-", "--", ":"])
     for name, p in corner_runs(runs).items():
         record = loop.run(p, COLD_CYCLES, v_start=0.0)
         pair, settle = record.settled_pair(), record.cycles_to_settle()
         lines.append(f"{name:6}  {settle!s:16}  {pair!s:12}  {1e9 * record.settled_net():.3f}")
         cycles = np.arange(1, COLD_CYCLES + 1)
-        codes.step(cycles, record.codes, where="post", label=f"{name}, {p.vbat:.1f} V")
+        codes.step(cycles, record.codes, where="post", linestyle=next(styles), label=f"{name}, {p.vbat:.1f} V")
         errors.plot(cycles, [1e3 * (c.vc_final - p.vbat) for c in record.cycles], marker=".", linewidth=0.8)
     codes.set_ylabel("code")
     codes.legend(fontsize=7)
