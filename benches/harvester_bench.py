@@ -178,12 +178,13 @@ wrdata {data_file} {saves}
 """
 
 
-def simulate(text, workdir, name):
+def simulate(text, workdir, name, vectors=VECTORS, cosim=True):
     workdir = Path(workdir)
     deck_path = workdir / f"{name}.sp"
-    link = workdir / COSIM_LINK
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/rtl/controller_cosim.vvp")
+    if cosim:
+        link = workdir / COSIM_LINK
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / "build/rtl/controller_cosim.vvp")
     data_path = workdir / f"{name}.txt"
     deck_path.write_text(text.replace("DATA_FILE", str(data_path)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -194,7 +195,7 @@ def simulate(text, workdir, name):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {deck_path}, see {name}.log")
-    return measure.load_table(data_path, list(VECTORS)), cpu
+    return measure.load_table(data_path, list(vectors)), cpu
 
 
 def code_from_pins(table, t, vlogic):

@@ -11,7 +11,8 @@ what now covers each finding in this repository, or says that it is still open.
 Cases 11 and 12 come from a second reading of the plan against the
 specification, after the first circuits were built, and case 13 was met in the
 whole-macro runs. Cases 14 to 18 come from a further review of the changed plan
-and the locked limits, again worked by hand.
+and the locked limits, again worked by hand. Cases 19 to 22 were met while the
+model, the logic bench and the flow were built.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,10 @@ and the locked limits, again worked by hand.
      - Damping switch SD (SW to VC) from SN off to the next wake, strobe after
        SW settles, VC at the strobe within 10 mV of VC when SH closes.
      - topup prints ``vc_sag_mv`` and takes the worse of the two readings as
-       ``vc_final_error_mv``; cycle ``harvest_pct``. The model's share of the
-       SW charge is open with the model.
+       ``vc_final_error_mv``; cycle ``harvest_pct``. The model shares SW's
+       charge and the residual LX current with VC through SD (model/topup.py),
+       with the SW capacitance from the power-stage run, and the model bench's
+       ``vc_final_agreement_mv`` holds it against a transistor top-up.
    * - 2
      - The delay row at ss, 3.2 V, code 31 steps VC to 0.93 VBAT, above the
        planned 0.85 VBAT input range.
@@ -57,8 +60,10 @@ and the locked limits, again worked by hand.
        sends the search from 16 to 8.
      - medium
      - The first decision after a cold reset is ignored.
-     - tests/controller_tb.sv cold-start case. Cycles to settle from power-up
-       are open with the model.
+     - tests/controller_tb.sv cold-start case and the logic bench's cold start
+       from an empty CVAR. The model bench prints ``cycles_to_settle`` from
+       mid-code, and ``make records`` records the settling from power-up with an
+       empty CVAR at each corner (doc/datasheet.rst).
    * - 6
      - The cycle bench measured the first cycle after the ramp, from an empty
        CVAR (harvest 127% at tt, negative gain at ss below 81% top-up
@@ -98,8 +103,9 @@ and the locked limits, again worked by hand.
      - A TRIG_TOP that finds SH closed runs no top-up, TRIG_TOP is ignored
        until BIAS_READY, the power stage sets SKIP when TRIP is high at the end
        of the wake delay and the controller keeps code and step.
-     - tests/controller_tb.sv cases (missed TRIG_MIN, early TRIG_TOP, SKIP).
-       A whole-macro run of a missed TRIG_MIN is open.
+     - tests/controller_tb.sv cases (missed TRIG_MIN, early TRIG_TOP, SKIP) and
+       the logic bench (row ``logic_bench``). A whole-macro run of a missed
+       TRIG_MIN is not made.
    * - 11
      - A skipped top-up never strobes the latch, so READY never comes and the
        wake, the fast bias branch and both comparators stay on until TRIG_MIN,
@@ -118,9 +124,11 @@ and the locked limits, again worked by hand.
      - high
      - DECISION and SKIP are taken at READY's falling edge, after the whole
        READY pulse.
-     - tests/controller_tb.sv cases with DECISION reaching the controller
-       5 ns after READY rises, in both directions. The flow's constraint
-       against READY's falling edge is open with the flow.
+     - tests/controller_tb.sv and the logic bench with DECISION reaching the
+       controller 5 ns after READY rises, in both directions, and the planted
+       fault tests/faults/decision_at_ready_rise.patch. flow/controller.sdc
+       times DECISION and SKIP against READY's fall with the shortest READY
+       pulse (rows ``flow_slack_slow`` and ``flow_slack_fast``).
    * - 13
      - The res_xhigh_po tap string fell into the model's false solution at
        -180 V when switched on, and was moved to res_high_po, which the
@@ -136,7 +144,8 @@ and the locked limits, again worked by hand.
      - high
      - The model bench measures the delay from the tap crossing to SP off at
        the macro's slope, the SW capacitance and the dead time at each corner.
-     - Open with the model (``model_agreement`` is pending).
+     - The model bench's power-stage run (model/power_stage.py) and the row
+       ``model_agreement``.
    * - 15
      - SKIP is cleared by wake's fall about 7 ns after READY rises, so at
        READY's fall the controller would step on a comparison of the remnant.
@@ -167,3 +176,37 @@ and the locked limits, again worked by hand.
      - The first decision after every reset is ignored, warm or cold.
      - tests/controller_tb.sv warm and cold reset cases; topup prints
        ``code_step_ok``.
+   * - 19
+     - With RST_N low and CODE_LOAD unknown, CODE was unknown, because it
+       followed CODE_LOAD and CODE_IN until the first counted decision.
+     - medium
+     - CODE_LOAD counts only once RST_N is released, so CODE reads 16 in reset.
+     - The reset test (row ``logic_reset``).
+   * - 20
+     - A TRIG_TOP glitch while READY is high, after wake has fallen and before
+       harvest rises, started a second wake, and wake and harvest were then
+       high together.
+     - medium
+     - TRIG_TOP is ignored while READY is high. READY is read as a level in
+       TRIG_TOP's domain, so an edge within about a nanosecond of READY's fall
+       can still get through. The flow does not time that read, because the
+       clocks are asynchronous.
+     - The logic bench's case of a glitch under READY.
+   * - 21
+     - The latch's decision depends on the one before it by up to 6.3 mV at ff
+       (the output logic loads OUTN and OUTP unequally), and at ngspice's
+       default tolerance its decisions near VBAT are set partly by numerical
+       error (about 3.5 mV).
+     - low
+     - None. Both are far inside the 100 mV row, and the loop absorbs them as
+       offset. The model's block run measures the offset at reltol 1e-4 as the
+       mean of both directions.
+     - model/blocks.py (``strobed_latch``); not a row.
+   * - 22
+     - The zero-current comparator takes 7.3 to 9.4 ns at the macro's slope
+       against its 5 ns design, and draws 53 to 96 uA on average while enabled
+       against 40 uA, so up to 1.4 mA is left in LX when SN opens.
+     - low
+     - None yet. The residual current is shared through SD and costs about
+       10 pJ a cycle, and the model carries it.
+     - The model bench prints ``residual_il_ma``; not a row.

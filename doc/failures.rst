@@ -259,3 +259,37 @@ Benches
   (ss at 4.1 V, and ff devices with high resistors), because the gain never
   fell below its limit before the sweep ended at VBAT. The sweep now runs to
   1.1 VBAT.
+
+Model
+-----
+
+- The delay from the tap crossing to SP off read 0.4 ns in the first
+  power-stage run, because SP's current spike as it charges SW at turn-on
+  crossed the half-peak threshold. The search for SP's turn-off now starts at
+  the tap crossing.
+- The model's control current came out at -166 nA at ss and -1.8 uA at ff,
+  because the idle currents were read at one instant 10 ns after the operating
+  point. The latch is still leaving its operating-point state there (159 uA at
+  ff) and trapezoidal integration rings by 2.6 uA in its supply current. The
+  wake now starts at 100 ns and the idle currents are averages from 50 to
+  100 ns.
+- An early latch noise estimate read 49 mV rms, and the model's loop wandered
+  over codes 14 to 16 at tt instead of settling. The estimate now holds the
+  latch's integration phase as a DC state and reads 0.46 mV.
+- The planted fault first chosen for the model rows swapped the two top code
+  bits at the energize comparator. It moves the tap at the agreement code by
+  eight codes (360 mV), and the top-up bench voids such a run as a string in a
+  false operating point before it prints any figure. The fault that stands
+  wires the zero-current comparator to VC, which moves VC(Final) by 270 mV and
+  leaves the tap alone.
+
+Controller
+----------
+
+- The reset test counted 5955 unknown output bits, all on CODE: with RST_N low
+  and CODE_LOAD unknown, CODE followed the unknown mux. CODE_LOAD now counts
+  only once RST_N is released.
+- A TRIG_TOP glitch while READY was high started a second top-up in the logic
+  bench, and wake and harvest were then high together. TRIG_TOP is now ignored
+  while READY is high.
+

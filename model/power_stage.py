@@ -1,13 +1,12 @@
 """Power-stage run: the sequencer with its comparators and latch, VC driven through the tap at the macro's slope."""
 
 import os
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
 
+import harvester_bench
 import measure
 from model import circuit
 
@@ -164,19 +163,7 @@ wrdata {data_file} {saves}
 
 
 def simulate(text, workdir, name):
-    workdir = Path(workdir)
-    deck_path = workdir / f"{name}.sp"
-    data_path = workdir / f"{name}.txt"
-    deck_path.write_text(text.replace("DATA_FILE", str(data_path)))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=workdir)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {deck_path}, see {name}.log")
-    return measure.load_table(data_path, list(VECTORS)), cpu
+    return harvester_bench.simulate(text, workdir, name, VECTORS, cosim=False)
 
 
 def first_level(time, signal, level, edge, after):

@@ -1,0 +1,488 @@
+pursuit-harvest datasheet
+=========================
+
+pursuit-harvest is a SKY130 hard macro that harvests vibration energy with a
+MEMS variable capacitor (CVAR). At the top of each vibration cycle it tops CVAR
+up from a Li-ion cell through one off-chip 10 uH inductor (LX) until VC equals
+VBAT. As the plates separate, CVAR falls and pushes its charge back into the
+cell through a synchronous switch at constant voltage. The cell gains the
+difference between that charge and what the top-up and the control circuits
+cost, about 0.9 nJ a cycle at 3.5 V and 1.3 kHz.
+
+A strobed latch compares VC(Final) with VBAT after every top-up, and a slow
+calibration loop steps a 5-bit energize target (a tap from 0.5 to 0.9 VBAT) up
+or down. The target therefore tracks the comparator's delay and offset, the
+switch losses, the corner and CVAR(max), with no trimming.
+
+Block diagram
+-------------
+
+::
+
+   VBAT ──┬─────────────────┬───────────────────────────┬──────────── SH ─────┐
+          │                 │                           │ SP                  │
+       [bias]──fast lines─>[energize comparator]        ├── SW ── LX ──────────┴── VC ── CVAR
+          │                 tap 0.5 to 0.9 VBAT         │ SN    \__ SD __/
+          │         ├──────>[zero-current comparator]  VSS
+          │         └──────>[strobed latch: VC against VBAT]
+          │                        │ DECISION, READY, SKIP
+          │                 [power stage: drivers, sequencer, timers]
+          │                        ^ WAKE, HARVEST           CODE[4:0]
+          └─ VLOGIC ─ [level shifters] <──> [controller] <── TRIG_TOP, TRIG_MIN, RST_N
+
+The macro holds seven blocks, one SPICE subcircuit each under spice/, and the
+controller in rtl/controller.sv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Function
+   * - bias
+     - Subthreshold beta multiplier with start-up, always on (20 nA). A 1 uA
+       branch, enabled with WAKE, sets the comparators' mirror gates.
+   * - energize_comparator
+     - Two-stage comparator of VC against a tap of a 5-bit resistor string
+       (0.5 to 0.9 VBAT) with a PMOS switch tree. Ends energize (SP) when VC
+       reaches the tap. Drawn (layout/energize_comparator.py).
+   * - zero_current_comparator
+     - Common-gate comparator on SW that ends de-energize (SN) as the inductor
+       current reaches zero, set a few mV early to cover its own delay.
+   * - strobed_latch
+     - StrongARM latch of VC against VBAT with a set-reset output stage. DECISION
+       is held until the next strobe and READY is at least 20 ns wide.
+   * - power_stage
+     - SP, SN, the back-to-back PMOS harvest switch SH and the damping switch SD
+       (SW to VC), their drivers, and the sequencer on VBAT_CTL (wake delay,
+       break-before-make, blanking, strobe after SW settles, on-time limits, skip).
+   * - level_up, level_down
+     - Level shifters between VLOGIC and VBAT_CTL.
+   * - controller
+     - Clockless calibration logic on VLOGIC: wake and harvest sequencing and the
+       code search.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VBAT
+     - supply
+     - Cell, for SP, SN, SH and their drivers.
+   * - VBAT_CTL
+     - supply
+     - Cell, for the bias, comparators, latch, sequencer and shifters. Tied to
+       VBAT outside the macro and kept apart so that control energy can be
+       measured.
+   * - VLOGIC
+     - supply
+     - 1.8 V logic rail of the controller.
+   * - VSS
+     - ground
+     -
+   * - SW
+     - analog
+     - Switching node, to LX.
+   * - VC
+     - analog
+     - CVAR and the other end of LX.
+   * - TRIG_TOP
+     - input
+     - Rises when CVAR is largest. Starts a top-up.
+   * - TRIG_MIN
+     - input
+     - Rises when CVAR is smallest. Opens SH.
+   * - RST_N
+     - input
+     - Asynchronous reset, active low.
+   * - CODE_LOAD
+     - input
+     - High at reset release for a warm start from CODE_IN.
+   * - CODE_IN[4:0]
+     - input
+     - Warm-start code. Static while RST_N is high.
+   * - CODE[4:0]
+     - output
+     - Present energize code. Reads 16 while RST_N is low, and CODE_IN after a
+       warm release.
+
+Operation
+---------
+
+One cycle at 3.5 V runs as follows.
+
+#. TRIG_TOP rises and the controller asserts WAKE. The energize comparator, its
+   tap and the fast bias branch are enabled and SD opens.
+#. After the wake delay (about 250 ns at tt), SP connects SW to VBAT. LX and
+   CVAR ring up from VC(min) (0.92 V) until VC crosses the tap. SP opens about
+   7 ns after the crossing, so VC overshoots the tap by about 260 mV.
+#. SN turns on after a dead time of about 2 ns, during which LX sweeps SW's
+   charge into CVAR and SN's body diode carries the current.
+#. The zero-current comparator ends SN as the current reaches zero. SD then
+   joins SW to VC, and SW settles at VC within 50 ns.
+#. The power stage strobes the latch. READY ends the wake, and at READY's fall
+   the controller closes SH and steps the code.
+#. CVAR falls and returns charge to the cell through SH. At TRIG_MIN SH opens,
+   and CVAR rises to its maximum with VC floating down to VC(min).
+
+The search starts at code 16 with a step of 8 and halves the step after each
+decision, so it reaches the settled pair of neighbouring codes in four
+decisions and then dithers between them. The first decision after every reset
+is ignored, because the remnant before it is unknown (an empty CVAR after
+power-up overshoots to about 1.22 VBAT). A warm start (CODE_LOAD high) begins
+at CODE_IN with a step of 1.
+
+A top-up that finds VC already above the tap at the end of the wake delay is
+skipped: SP and SN do not run, the latch is still strobed so that READY ends
+the wake, and code and step are kept. A TRIG_TOP that finds SH still closed (a
+missed TRIG_MIN) runs no top-up. TRIG_TOP is ignored until the bias is ready
+and while READY is high.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - VBAT, VBAT_CTL
+     - 3.2 V
+     - 3.5 V
+     - 4.1 V
+   * - VLOGIC
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Vibration frequency
+     -
+     - 1.3 kHz
+     -
+   * - CVAR(max), CVAR(min)
+     -
+     - 391.4 pF, 100 pF
+     -
+   * - LX
+     -
+     - 10 uH, Q of 30 at 2.5 MHz
+     -
+
+The sign-off corners are tt (3.5 V, 27 C), ss (3.2 V, 0 C, high resistors and
+capacitors, VLOGIC 1.62 V) and ff (4.1 V, 70 C, low resistors and capacitors,
+VLOGIC 1.98 V).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one CI run (``.ci/run`` on a clean clone of
+commit 7926460, 2026-12-21), in which ``signoff run`` simulated the benches in
+ngspice 45 with the kit's sky130A models. "Extracted" means the drawn energize
+comparator with its tap, extracted with capacitance. "Schematic" means the
+other blocks as schematics with junction areas and estimated wire loads, the
+controller running in Icarus through d_cosim, and the off-chip parts of the
+application circuit below. "Model" means model/ in Python with every parameter
+taken from block runs at the same corner in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 26 16 14
+
+   * - Row of the specification
+     - Limit
+     - tt / ss / ff
+     - Source
+     - Bench
+   * - abs(VC(Final) - VBAT) at the settled code
+     - at most 100 mV
+     - 28.8 / 36.7 / 26.2 mV
+     - schematic, extracted comparator
+     - topup
+   * - The same, untrimmed mismatch, 8 samples at tt
+     - at most 100 mV
+     - 23.6 to 44.2 mV
+     - schematic, extracted comparator
+     - topup
+   * - Top-up efficiency with gate drive, VBAT 3.5 V
+     - at least 76% (stretch 82%)
+     - 91.1 / 91.5 / 90.9%
+     - schematic, extracted comparator
+     - topup
+   * - Harvested energy over dC VBAT^2
+     - at least 95%
+     - 99.7 / 98.8 / 99.0%
+     - schematic, extracted comparator
+     - cycle
+   * - Average control current over one cycle, VBAT 3.5 V
+     - at most 100 nA
+     - 61.8 nA at tt
+     - schematic, extracted comparator
+     - cycle
+   * - Net energy of one whole cycle
+     - above 0 nJ
+     - 0.947 / 0.771 / 1.253 nJ
+     - schematic, extracted comparator
+     - cycle
+   * - Energize comparator delay, 100 mV overdrive, slow corner
+     - at most 6 ns
+     - 5.26 ns (code 0), 4.82 ns (code 31), at ss
+     - extracted
+     - energize
+   * - Bias start-up from the VBAT ramp
+     - at most 200 us
+     - 44.5 / 50.9 / 38.8 us
+     - schematic
+     - bias
+   * - Peak return ratio of the bias loop
+     - at most 0.8
+     - 0.31 / 0.30 / 0.32
+     - schematic
+     - bias
+   * - Net gain per cycle at the settled code, VBAT 3.5 V
+     - at least 0.1 nJ (stretch 0.5 nJ)
+     - 0.930 / 0.933 / 0.900 nJ
+     - model
+     - model
+   * - abs(VC(Final) of the model - VC(Final) of the transistors)
+     - at most 40 mV
+     - 5.4 / 5.6 / 7.6 mV (code 15)
+     - model against schematic, extracted comparator
+     - model
+   * - Failed checks of the logic bench
+     - 0
+     - 0 of 1703
+     - RTL in Icarus
+     - logic
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - RTL in Icarus
+     - logic
+   * - Routing and antenna violations after the stock flow
+     - 0
+     - 0
+     - sky130hd, OpenROAD
+     - flow
+   * - Worst setup or hold slack, 5% derate, slow / fast
+     - at least 0 ns
+     - 0.948 / 0.286 ns (both hold)
+     - sky130hd, OpenROAD
+     - flow
+
+The project adds two rows of its own for a skipped top-up at tt: the wake
+lasts 0.31 us (at most 2 us) and the control current over that cycle is
+39.6 nA (at most 100 nA). Both configurations in signoff/ end SIGNOFF PASS
+in that run, and the four planted faults (a pair finger on VC and a tail width
+in the drawn comparator, DECISION taken at READY's rise in the controller, and
+the zero-current comparator wired to VC) are each caught.
+
+The benches also print the following figures, which no row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Figure
+     - tt / ss / ff
+     - Source
+   * - Settled code pair
+     - 14-15 / 13-14 / 14-15
+     - schematic (topup)
+   * - Cycles from mid-code to the settled pair
+     - 4 / 4 / 4
+     - model
+   * - VC past the tap when SP opens
+     - 261 / 266 / 281 mV
+     - model
+   * - Delay from the tap crossing to SP off
+     - about 7 ns at tt
+     - schematic (power-stage run)
+   * - LX current left when SN opens
+     - 1.32 / 1.43 / -0.03 mA
+     - model
+   * - Average control current
+     - 59.8 / 59.9 / 75.7 nA
+     - model
+   * - Peak inductor current
+     - 14.7 mA at tt
+     - schematic (topup)
+
+The model's control current is within 2 nA of the cycle bench's at tt. It
+counts the bias, each block's charge during the wake from the power-stage run,
+and the shifters' charge from their own run. The controller's own gates run in
+Icarus and are not counted, in the cycle bench either.
+
+Typical curves
+--------------
+
+.. figure:: topup_tt.png
+
+   One top-up at tt, code 14: VC, SW, the tap and STROBE after WAKE, and the
+   inductor current. Made by tools/plot_topup.py from the tt run of the topup
+   bench in the CI run above (schematic, extracted comparator).
+
+.. figure:: model_settling.png
+
+   The loop from power-up with an empty CVAR at tt, ss and ff. The first
+   top-up overshoots to 1.22 VBAT, its decision is ignored, and the search
+   reaches the settled pair in four decisions. The three corners take the same
+   codes. Model, from ``make records``.
+
+.. figure:: model_tracking.png
+
+   The loop while CVAR(max) ramps from 300 to 450 pF and back over 240 cycles
+   at tt. After the search the code follows one step at a time, and VC(Final)
+   stays within about one tap step of VBAT. Model, from ``make records``.
+
+.. figure:: model_net_gain.png
+
+   Net gain per cycle at the settled code against VBAT (tt devices) and
+   against CVAR(max) at 3.5 V. Model, from ``make records``.
+
+.. figure:: energize_comparator_layout.png
+
+   The drawn energize comparator, 156 by 58 um: the tap string along the
+   bottom, the switch tree to the right and the core to the left with the input
+   pair in its own ring. Made by tools/plot_layout.py from
+   build/gds/energize_comparator.gds.
+
+``make records`` was run at commit 994a0a7, whose model is the one above, and
+the plots were redrawn at 7926460 from the parameters it saved. It ran the
+model bench at tt, ss and ff and at VBAT 3.2, 3.5, 3.8 and 4.1 V (tt devices
+and temperature) and wrote build/model/records/records.txt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Record
+     - Settled pair
+     - Cycles to settle
+     - Net gain
+   * - Cold start at tt, ss, ff
+     - 14-15 at each
+     - 4 at each
+     - 0.929 / 0.751 / 1.274 nJ
+   * - VBAT 3.2 / 3.5 / 3.8 / 4.1 V
+     - 15-16 / 14-15 / 14-15 / 14-15
+     - 17 / 4 / 4 / 4
+     - 0.752 / 0.929 / 1.117 / 1.316 nJ
+   * - CVAR(max) 300 / 375 / 450 pF at 3.5 V
+     - 18-19 / 15-16 / 13-14
+     -
+     - 0.475 / 0.845 / 1.224 nJ
+
+At 3.2 V the loop reached its pair in four decisions, but one noise draw at
+cycle 16 took the code to 14 for one cycle, and the record counts settling
+from the last entry into the pair. In the settled cycles of every record,
+abs(VC(Final) - VBAT) stays under 45 mV.
+
+Application circuit
+-------------------
+
+::
+
+        Li-ion cell                           VLOGIC 1.8 V
+        ──┬── 0.2 ohm ──┬── VBAT ────┐         │
+          │             ├── VBAT_CTL ┤    ┌────┴────┐
+          │            1 uF          │    │         │── TRIG_TOP  (CVAR largest)
+         ─┴─            │            │    │ pursuit │── TRIG_MIN  (CVAR smallest)
+                       VSS           └────│ harvest │── RST_N, CODE_LOAD, CODE_IN[4:0]
+                                          │         │── CODE[4:0]
+                          ┌── 10 uH ──┐   │         │
+                  SW ─────┤  5.24 ohm ├───│ VC      │
+                          └───────────┘ │ └─────────┘
+                                      CVAR 391.4 to 100 pF
+                                        │
+                                       VSS
+
+The benches use exactly these parts (benches/offchip.spice): a 1 nH and
+0.1 ohm bond wire with a 1 pF pad on SW and on VC, the inductor with 5.24 ohm
+and 1 pF of winding capacitance, a charge-based CVAR model, and a cell that
+ramps to VBAT in 10 us through 0.2 ohm with 1 uF at the pins.
+
+- Tie VBAT_CTL to VBAT at the cell. The pins are separate only so that the
+  control energy can be measured.
+- TRIG_TOP and TRIG_MIN come from the system's sensing of the vibration. A
+  TRIG_MIN during a top-up lets the top-up finish, and glitches on TRIG_TOP are
+  ignored once a wake has started.
+- A warm start with CODE_LOAD high and the last settled code on CODE_IN skips
+  the search after a reset.
+- The macro adds at most 3 pF to VC and 4 pF to SW. Every picofarad on VC
+  lowers VC(min) and costs top-up energy, and capacitance on SW adds to the
+  charge shared through SD.
+
+Changes from the published design
+---------------------------------
+
+The macro ports the inductor pre-charger and switch harvester of "Energy
+Budget and High-Gain Strategies for Voltage-Constrained Electrostatic
+Harvesters" (sections III to V). We changed the following, each for the reason
+given.
+
+- **Energize target from a calibrated tap.** The paper's pre-charger ends
+  energize at a target (section III, Fig. 5) and its conclusion proposes a slow
+  loop that regulates the target to VBAT. We built that loop as a 5-bit tap with
+  a halving search and a latch that compares VC(Final) with VBAT after every
+  top-up. The comparator, sequencer and driver let VC run about 260 mV past
+  the tap at 38 mV/ns, which no fixed target could absorb over corners and
+  CVAR(max) without trimming.
+- **External triggers.** The paper senses CVAR(max) from the remnant voltage
+  during reset (section V). The macro takes TRIG_TOP and TRIG_MIN from the
+  system, and detection from the remnant is left for later work.
+- **Damping switch SD.** Without it, SW rings through LX after SN opens, is
+  clamped by SP's drain diode and pulls VC 165 to 235 mV low after the decision.
+  SD joins SW to VC from SN off to the next wake, and the latch is strobed once
+  SW has settled.
+- **Early zero-current trip.** The comparator trips with SW 10 to 14 mV below
+  VSS, because a late trip reverses LX's current and sends SW into SP's drain
+  diode.
+- **Harvest switch.** The back-to-back PMOS switch of the paper's Fig. 8 is
+  kept, with both gates tied to the common source when off, so that neither
+  device conducts with VC above VBAT.
+- **Skipped top-ups.** A top-up that finds VC above the tap is skipped, and SH
+  still closes. With SH open, the next full swing would drive about 0.6 nC
+  through SP's drain junction.
+- **First decision ignored.** The first decision after a reset comes from an
+  unknown remnant (an empty CVAR after power-up) and is not counted.
+- **Devices and parasitics.** All analog devices are 5 V g5v0d10v5, because VC
+  reaches 1.22 VBAT (5.0 V at 4.1 V) in the first top-up from an empty CVAR.
+  VC carries 4 pF of pad and macro capacitance against the paper's 10 pF, so
+  VC(min) is 0.92 V at 3.5 V against 1.05 V.
+- **Tap resistor.** The specification names res_xhigh_po for the tap string.
+  The string is res_high_po, because the kit's res_xhigh_po model fell into a
+  false solution in whole-macro runs (doc/failures.rst). This stays open as
+  ``tap_resistor`` in signoff/pending.
+
+Known limitations
+-----------------
+
+- **Tap resistor.** See above. Three attempts to restore res_xhigh_po are
+  recorded in doc/failures.rst.
+- **Bias spread.** ngspice drops res_xhigh_po's temperature coefficient, so the
+  simulated bias spread is 0.79 to 1.34 of typical, against 0.74 to 1.50 with
+  the coefficient restored. doc/crossings.rst states the delay, wake and
+  current figures at the restored spread.
+- **Zero-current comparator.** It takes 7.3 to 9.4 ns against its 5 ns
+  design and draws 53 to 96 uA while enabled against 40 uA (model bench block
+  runs), so up to 1.4 mA is left in LX when SN opens. That costs about 10 pJ a
+  cycle and no row.
+- **Latch.** Its decision depends on the one before by up to 6.3 mV at ff.
+- **Wake delay.** It is about 250 ns at tt (power-stage run) against the plan's
+  150 ns, and reaches 478 ns at ss and 4.1 V (doc/crossings.rst). It lengthens
+  the comparators' enabled time, which the control current includes.
+- **Noise.** ngspice has no periodic noise analysis, so the comparator and latch
+  noise in the model (0.3 and 0.5 mV rms at tt) are estimates from .noise.
+
