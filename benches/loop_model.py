@@ -52,8 +52,7 @@ def main():
         f"cpu {transistors['cpu_s']:.0f} s")
 
     # FIGURES
-    delivered = sum(topup.delivered_energy(p, loop_top, c.v_start)
-                    for c, loop_top in [(c, topup.topup(p, c.code, c.v_start)) for c in settled])
+    delivered = sum(c.delivered for c in settled)
     drawn = sum(c.drawn for c in settled)
     returned = sum(c.returned for c in settled)
     ideal = (circuit.CVAR_MAX - circuit.CVAR_MIN) * corner.vdd ** 2 * len(settled)

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import circuit
-from model.topup import drawn_energy, topup
+from model.topup import delivered_energy, drawn_energy, topup
 
 MID_CODE = 16
 CODE_MAX = 31
@@ -20,6 +20,7 @@ class Cycle:
     skipped: bool
     above: bool
     drawn: float            # top-up energy from the cell
+    delivered: float        # top-up energy into CVAR
     returned: float         # harvest energy into the cell
     control: float
     net: float
@@ -127,8 +128,9 @@ def run(p, cycles, controller=None, v_start=None, cvar_max=circuit.CVAR_MAX, cva
         drawn = drawn_energy(p, top)
         returned, _ = harvest(p, top.vc_final, maxima[k], cvar_min)
         control = control_energy(p)
-        record.cycles.append(Cycle(code, v_start, top.vc_final, top.skipped, above, drawn, returned, control,
-                                   returned - drawn - control))
+        delivered = delivered_energy(p, top, v_start, cvar=maxima[k])
+        record.cycles.append(Cycle(code, v_start, top.vc_final, top.skipped, above, drawn, delivered, returned,
+                                   control, returned - drawn - control))
         controller.decide(above, top.skipped)
         if k + 1 < cycles:
             _, v_start = harvest(p, p.vbat, maxima[k + 1], cvar_min)

@@ -91,7 +91,7 @@ def drive(vbat, v_start, v_trip, capacitance, t_start):
     return points, t_start + t_trip
 
 
-def deck(vdd, vlogic, code, v_start, drive_points, end, data_file, stop_at_sp=False):
+def deck(vdd, vlogic, code, drive_points, end, data_file, stop_at_sp=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     bits = [(code >> b) & 1 for b in (4, 3, 2, 1, 0)]
@@ -249,13 +249,13 @@ def run(vdd, vlogic, v_trip, workdir, code=CODE):
     workdir = Path(workdir)
     v_start = vdd * (circuit.CVAR_MIN + circuit.C_VC) / (circuit.CVAR_MAX + circuit.C_VC)
     hold = [(0.0, v_start), (RUN_LIMIT, v_start)]
-    probe, cpu_probe = simulate(deck(vdd, vlogic, code, v_start, hold, RUN_LIMIT, "DATA_FILE", stop_at_sp=True),
+    probe, cpu_probe = simulate(deck(vdd, vlogic, code, hold, RUN_LIMIT, "DATA_FILE", stop_at_sp=True),
                                 workdir, "power_stage_start")
     t_sp = measure.crossing(probe["time"], probe["sw"], vdd / 2, "rise", after=WAKE_TIME)
 
     points, _ = drive(vdd, v_start, v_trip, circuit.CVAR_MAX + circuit.C_VC, t_sp)
     end = points[-1][0] + 250e-9
-    table, cpu = simulate(deck(vdd, vlogic, code, v_start, points, end, "DATA_FILE"), workdir, "power_stage")
+    table, cpu = simulate(deck(vdd, vlogic, code, points, end, "DATA_FILE"), workdir, "power_stage")
     result = figures(table, vdd, v_trip)
     result["cpu_s"] = cpu_probe + cpu
     return result, table

@@ -110,7 +110,7 @@ def test_controller_skip_keeps_code_and_saturates():
 
 def record_of(codes):
     record = loop.Record()
-    record.cycles = [loop.Cycle(code, 0, 0, False, False, 0, 0, 0, 0) for code in codes]
+    record.cycles = [loop.Cycle(code, 0, 0, False, False, 0, 0, 0, 0, 0) for code in codes]
     return record
 
 
