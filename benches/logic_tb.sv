@@ -8,31 +8,37 @@ module logic_tb;
   localparam real TRIGGER_WIDTH = 10e3;
   localparam real BIAS_START = 100e3;
   localparam real WAKE_DELAY = 150;      // wake to the end of the wake delay, where SKIP is set
+  localparam real VC_LOW_DELAY = 10;     // wake to VC_LOW, compared at the start of the wake delay
   localparam real TOPUP_LENGTH = 200;    // end of the wake delay to the strobe
   localparam real SKIP_LENGTH = 60;      // the same when SP and SN are omitted
   localparam real LATCH_DELAY = 12;      // strobe to DECISION
   localparam real READY_DELAY = 15;      // strobe to READY
   localparam real READY_WIDTH = 25;
-  localparam real LATE_DELAY = 5;        // READY to DECISION in the late case
+  localparam real LATE_DELAY = 5;        // READY to DECISION and VC_LOW in the late case
   localparam real SETTLE = 3;            // controller outputs read this long after an event
   localparam int POLL_LIMIT = 600;       // polls of 5 ns, 3 us, for a top-up to end
+  localparam real PAUSE_LENGTH = 100e6;  // vibration pause that lets SN's leakage empty CVAR
 
   // MACRO MODEL
   // VC(Final) moves by one tap step (0.4 VBAT / 31) a code and equals VBAT at
   // code 13.4, so the loop settles on codes 13 and 14. A top-up from a
   // remnant below VC(min) overshoots, up to 1.22 VBAT from an empty CVAR.
+  // Below 0.15 VBAT at wake the power stage sets VC_LOW and holds it to the
+  // next wake. The lowest tap is 0.5 VBAT, so SKIP and VC_LOW never come
+  // together unless TRIP is stuck high.
   localparam real GAIN = 0.4 / 31;
   localparam real VC_FINAL_AT_ZERO = 1.0 - 13.4 * GAIN;  // of VBAT
   localparam real REMNANT_GAIN = 0.71;
   localparam real CP = 4e-12;
   localparam real FULL_SWING = (100e-12 + CP) / (391.4e-12 + CP);  // VC(min) / VBAT
   localparam real WEAK_SWING = (300e-12 + CP) / (391.4e-12 + CP);  // remnant above the tap
+  localparam real VC_LOW_THRESHOLD = 0.15;  // of VBAT
   localparam real OFFSET = 4e-3;         // latch and comparator, referred to VC
   localparam int NOISE_UV = 3000;        // latch noise sigma
   localparam int LOWER = 13, UPPER = 14;  // settled pair with this offset
 
   logic rst_n = 1'b1;
-  logic trig_top = 0, trig_min = 0, ready = 0, decision = 0, skip = 0;
+  logic trig_top = 0, trig_min = 0, ready = 0, decision = 0, skip = 0, vc_low = 0;
   logic bias_ready = 0, code_load = 0;
   logic [4:0] code_in = 0;
   logic wake, harvest;
@@ -44,21 +50,27 @@ module logic_tb;
   real offset = OFFSET;
   real swing = FULL_SWING;
   real remnant = 0.0;
-  logic late = 1'b0;            // DECISION settles after READY rises
+  logic late = 1'b0;            // DECISION and VC_LOW settle after READY rises
   logic strobe_skips = 1'b1;    // the power stage strobes the latch on a skip
+  logic trip_stuck = 1'b0;      // TRIP high at the end of every wake delay
   logic above;                  // final value of the last decision
-  logic was_skipped;
+  logic was_skipped, was_low;
   int seed = 41;
   int wakes = 0, readies = 0, late_rises = 0, late_falls = 0;
+  int late_low_rises = 0, late_low_falls = 0;
 
   // A top-up from the remnant, or a skip when the remnant is above the tap
   always @(posedge wake) begin : top_up
     real tap, vc_final, noise;
-    logic previous;
+    logic previous, previous_low, low;
     skip = 1'b0;
-    #(WAKE_DELAY);
+    if (!late) vc_low = 1'b0;
+    low = remnant < VC_LOW_THRESHOLD * vbat;
+    #(VC_LOW_DELAY);
+    if (!late) vc_low = low;
+    #(WAKE_DELAY - VC_LOW_DELAY);
     tap = vbat * (0.5 + 0.4 * code / 31.0);
-    skip = remnant > tap;
+    skip = remnant > tap || trip_stuck;
     if (!skip) begin
       #(TOPUP_LENGTH);
       vc_final = vbat * (VC_FINAL_AT_ZERO + GAIN * code) + REMNANT_GAIN * (vbat * FULL_SWING - remnant);
@@ -71,12 +83,17 @@ module logic_tb;
       noise = 1e-6 * $dist_normal(seed, 0, NOISE_UV);
       above = vc_final + offset + noise > vbat;
       was_skipped = skip;
+      was_low = low;
       previous = decision;
+      previous_low = vc_low;
       if (late) begin
         #(READY_DELAY) ready = 1'b1;
         #(LATE_DELAY) decision = above;
+        vc_low = low;
         if (above && !previous) late_rises++;
         if (!above && previous) late_falls++;
+        if (low && !previous_low) late_low_rises++;
+        if (!low && previous_low) late_low_falls++;
         #(READY_WIDTH - LATE_DELAY) ready = 1'b0;
       end else begin
         #(LATCH_DELAY) decision = above;
@@ -119,8 +136,10 @@ module logic_tb;
     check("wake low after READY rises", wake === 1'b0);
   end
 
+  // A VC-low top-up keeps code and step and counts as the ignored first
+  // decision. A skip counts as neither, also with VC_LOW.
   always @(negedge ready) begin
-    if (!was_skipped && !started) begin
+    if (!was_skipped && (was_low || !started)) begin
       started = 1'b1;
     end else if (!was_skipped) begin
       if (above) expected_code = (expected_code < expected_step) ? 5'd0 : expected_code - expected_step;
@@ -143,7 +162,7 @@ module logic_tb;
 
   // VIBRATION
   localparam int NORMAL = 0, BOUNCE = 1, MISS_MIN = 2, EARLY_MIN = 4, WEAK = 8, NO_STROBE = 16,
-                 READY_BOUNCE = 32;
+                 READY_BOUNCE = 32, PAUSE = 64;
   logic bounce_at_ready = 1'b0;
 
   // A glitch on TRIG_TOP while READY is high, after wake has fallen and
@@ -167,7 +186,7 @@ module logic_tb;
   endtask
 
   task automatic vibrate(input int mode = NORMAL);
-    realtime start = $realtime;
+    realtime start;
     int wakes_before = wakes, readies_before = readies;
     logic [4:0] code_before = code;
     logic closed = harvest;
@@ -177,6 +196,10 @@ module logic_tb;
 
     strobe_skips = !(mode & NO_STROBE);
     bounce_at_ready = (mode & READY_BOUNCE) != 0;
+
+    // PAUSE
+    if (mode & PAUSE) #(PAUSE_LENGTH) remnant = 0.0;
+    start = $realtime;
 
     // TOP OF CVAR
     if (mode & BOUNCE) bounce_top();
@@ -206,6 +229,8 @@ module logic_tb;
       check(woken ? "wake held without READY" : "wake stays low", wake === woken);
     end
     check("one wake a TRIG_TOP", wakes == wakes_before + woken);
+    if (mode & PAUSE) check("VC_LOW held after a top-up from an empty CVAR", vc_low === 1'b1);
+    if (woken && !held && was_low) check("code kept by a VC-low top-up", code === code_before);
     #(start + TRIGGER_WIDTH - $realtime) trig_top = 1'b0;
 
     // BOTTOM OF CVAR
@@ -237,7 +262,8 @@ module logic_tb;
   task automatic power_up(input logic load, input logic [4:0] value, input logic bias = 1'b1);
     rst_n = 1'b0;
     bias_ready = 1'b0;
-    {trig_top, trig_min, ready, decision, skip} = 5'b0;
+    {trig_top, trig_min, ready, decision, skip, vc_low} = 6'b0;
+    trip_stuck = 1'b0;
     code_load = load;
     code_in = value;
     remnant = 0.0;
@@ -248,6 +274,8 @@ module logic_tb;
     readies = 0;
     late_rises = 0;
     late_falls = 0;
+    late_low_rises = 0;
+    late_low_falls = 0;
     expect_start(load, value);
     #1000 rst_n = 1'b1;
     #(SETTLE);
@@ -431,6 +459,104 @@ module logic_tb;
     check("skip with READY next keeps the code", code === 5'd13 && was_skipped === 1'b1);
     codes = '{14, 13};
     run("after a skip without READY");
+
+    // VC-LOW GUARD
+    // Every top-up from an empty CVAR decides above, so a decision that was
+    // counted would step the code down.
+    power_up(0, 5'd0);
+    vibrate();
+    check("cold start from an empty CVAR sets VC_LOW", was_low === 1'b1 && above === 1'b1);
+    check("cold start from an empty CVAR keeps code 16", code === 5'd16);
+    codes = '{8};
+    run("VC-low top-up counted as the first decision");
+    codes = '{8};
+    run("pause in the search", PAUSE);
+    check("pause in the search sets VC_LOW", was_low === 1'b1 && above === 1'b1);
+    codes = '{12, 14, 13};
+    run("step 4 kept after a pause");
+    dither("before a pause when settled", 3);
+    codes = '{code};
+    run("pause when settled", PAUSE);
+    check("pause when settled sets VC_LOW", was_low === 1'b1 && above === 1'b1);
+    dither("after a pause when settled", 4);
+    reset(0, 5'd0);
+    codes = '{16};
+    run("pause after a cold reset", PAUSE);
+    codes = '{8, 12, 14, 13};
+    run("decision after a pause counted after a cold reset");
+
+    // Code 31 from an empty CVAR at 4.1 V is the overshoot that the guard limits.
+    vbat = 4.1;
+    power_up(1, 5'd31);
+    vibrate();
+    check("warm start at code 31 from an empty CVAR sets VC_LOW", was_low === 1'b1 && above === 1'b1);
+    check("warm start at code 31 from an empty CVAR keeps code 31", code === 5'd31);
+    codes = '{30, 29};
+    run("step 1 after a warm start at code 31 from an empty CVAR");
+    reset(1, 5'd31);
+    vibrate();
+    check("warm reset at code 31 ignores its first decision", code === 5'd31);
+    codes = '{31};
+    run("pause after the ignored first decision", PAUSE);
+    codes = '{30};
+    run("step 1 after a pause at code 31");
+    vbat = 3.5;
+
+    // With TRIP stuck high a top-up from an empty CVAR sets SKIP and VC_LOW
+    // together, and the controller takes it as a skip.
+    power_up(1, 5'd13);
+    codes = '{13, 14, 13};
+    run("before TRIP stuck high");
+    trip_stuck = 1'b1;
+    codes = '{13};
+    run("SKIP with VC_LOW when settled", PAUSE);
+    check("SKIP and VC_LOW together", was_skipped === 1'b1 && was_low === 1'b1);
+    trip_stuck = 1'b0;
+    codes = '{14, 13};
+    run("step 1 after SKIP with VC_LOW");
+    reset(0, 5'd0);
+    trip_stuck = 1'b1;
+    codes = '{16};
+    run("SKIP with VC_LOW after a cold reset", PAUSE);
+    check("SKIP and VC_LOW together after a cold reset", was_skipped === 1'b1 && was_low === 1'b1);
+    trip_stuck = 1'b0;
+    codes = '{16, 8};
+    run("first decision still ignored after SKIP with VC_LOW");
+
+    // VC_LOW AFTER READY
+    power_up(0, 5'd0);
+    late = 1'b1;
+    codes = '{16, 8};
+    run("late VC_LOW in the search");
+    codes = '{8};
+    run("late VC_LOW after a pause in the search", PAUSE);
+    codes = '{12, 14, 13};
+    run("after a late VC_LOW in the search");
+    dither("before a late VC_LOW when settled", 2);
+    codes = '{code};
+    run("late VC_LOW after a pause when settled", PAUSE);
+    dither("after a late VC_LOW when settled", 4);
+    check("late VC_LOW rose after READY", late_low_rises >= 3);
+    check("late VC_LOW fell after READY", late_low_falls >= 3);
+    late = 1'b0;
+
+    // RESET WITH VC_LOW HELD
+    power_up(1, 5'd14);
+    codes = '{14, 13};
+    run("before a reset with VC_LOW held");
+    codes = '{13};
+    run("pause before a reset", PAUSE);
+    check("VC_LOW held into the reset", vc_low === 1'b1);
+    reset(0, 5'd0);
+    check("VC_LOW held over a cold reset", vc_low === 1'b1);
+    codes = '{16, 8, 12};
+    run("after a cold reset with VC_LOW held");
+    codes = '{12};
+    run("pause before a warm reset", PAUSE);
+    reset(1, 5'd20);
+    check("VC_LOW held over a warm reset", vc_low === 1'b1);
+    codes = '{20, 19, 18};
+    run("after a warm reset with VC_LOW held");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

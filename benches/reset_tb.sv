@@ -7,7 +7,7 @@ module reset_tb;
   localparam real SAMPLE_STEP = 7.3;  // ns, off the input toggle grid
 
   logic rst_n;
-  logic trig_top, trig_min, ready, decision, skip, bias_ready, code_load;
+  logic trig_top, trig_min, ready, decision, skip, vc_low, bias_ready, code_load;
   logic [4:0] code_in;
   logic wake, harvest;
   logic [4:0] code;
@@ -27,7 +27,7 @@ module reset_tb;
   endfunction
 
   task automatic drive_all(input logic value);
-    {trig_top, trig_min, ready, decision, skip, bias_ready, code_load} = {7{value}};
+    {trig_top, trig_min, ready, decision, skip, vc_low, bias_ready, code_load} = {8{value}};
     code_in = {5{value}};
   endtask
 
@@ -62,6 +62,7 @@ module reset_tb;
   always #2.9 if (toggling) ready = binary ? $urandom(seed) : any_value($urandom(seed));
   always #5.3 if (toggling) decision = binary ? $urandom(seed) : any_value($urandom(seed));
   always #6.1 if (toggling) skip = binary ? $urandom(seed) : any_value($urandom(seed));
+  always #4.7 if (toggling) vc_low = binary ? $urandom(seed) : any_value($urandom(seed));
   always #7.7 if (toggling) bias_ready = binary ? $urandom(seed) : any_value($urandom(seed));
   always #3.7 if (toggling) code_load = binary ? $urandom(seed) : any_value($urandom(seed));
   always #2.3
@@ -98,6 +99,20 @@ module reset_tb;
     watch("warm start held in reset", 5'd16);
     rst_n = 1'b1;
     watch("after a warm release", 5'd21);
+
+    // RELEASE WITH VC_LOW HELD
+    rst_n = 1'b0;
+    code_load = 1'b0;
+    vc_low = 1'b1;
+    watch("VC_LOW held in reset", 5'd16);
+    rst_n = 1'b1;
+    watch("after a cold release with VC_LOW held", 5'd16);
+    rst_n = 1'b0;
+    code_load = 1'b1;
+    code_in = 5'd9;
+    watch("VC_LOW and a warm start held in reset", 5'd16);
+    rst_n = 1'b1;
+    watch("after a warm release with VC_LOW held", 5'd9);
 
     $display("samples = %0d", samples);
     $display("failures = %0d", failures);

@@ -4,6 +4,7 @@ current_design controller
 set vibration_period 769200.0
 set half_period [expr {$vibration_period / 2}]
 set ready_width 20.0                        ;# shortest READY pulse
+set wake_delay 40.0                         ;# shortest TRIG_TOP to READY
 set wake_length 2000.0                      ;# longest wake after TRIG_TOP
 
 # CLOCKS
@@ -13,10 +14,33 @@ create_clock -name trig_top -period $vibration_period [get_ports trig_top]
 create_clock -name trig_min -period $vibration_period [get_ports trig_min]
 create_clock -name ready -period $vibration_period -waveform [list 0 $ready_width] [get_ports ready]
 
-# The vibration and the latch set the three events with no fixed phase. Each
-# flag crosses as a pair of toggles, and the shortest gap between a write and
-# a read in another domain is the wake delay from TRIG_TOP to READY.
-set_clock_groups -asynchronous -group trig_top -group trig_min -group ready
+# CLOCK CROSSINGS
+# The vibration and the latch set the three events with no fixed phase, and
+# each flag crosses as a pair of toggles. Each register-to-register crossing
+# is bounded by the shortest gap between its launching and capturing events,
+# without clock latency. OpenSTA has no -datapath_only, so
+# -ignore_clock_latency stands in for it. A capturing event precedes the
+# next launch by the same gaps, so no crossing has a hold check.
+set trig_top_registers [all_registers -clock trig_top]
+set trig_min_registers [all_registers -clock trig_min]
+set ready_registers [all_registers -clock ready]
+
+set_max_delay -ignore_clock_latency $wake_delay -from $trig_top_registers -to $ready_registers
+set_max_delay -ignore_clock_latency $half_period -from $trig_top_registers -to $trig_min_registers
+set_max_delay -ignore_clock_latency [expr {$vibration_period - $wake_length}] \
+    -from $ready_registers -to $trig_top_registers
+set_max_delay -ignore_clock_latency [expr {$half_period - $wake_length}] \
+    -from $ready_registers -to $trig_min_registers
+set_max_delay -ignore_clock_latency $half_period -from $trig_min_registers -to $trig_top_registers
+set_max_delay -ignore_clock_latency $half_period -from $trig_min_registers -to $ready_registers
+
+foreach launch {trig_top trig_min ready} {
+  foreach capture {trig_top trig_min ready} {
+    if {$launch ne $capture} {
+      set_false_path -hold -from [get_clocks $launch] -to [get_clocks $capture]
+    }
+  }
+}
 
 # DERATES
 set_timing_derate -early 0.95
@@ -29,11 +53,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # LATCH DECISION
-# DECISION and SKIP settle before READY rises and hold until the next wake,
-# after TRIG_MIN. Against READY's fall a cycle earlier, they arrive one
+# DECISION, SKIP and VC_LOW settle before READY rises and hold until the next
+# wake, after TRIG_MIN. Against READY's fall a cycle earlier, they arrive one
 # shortest pulse before the capturing fall and change no sooner than half a
 # vibration period after the launching one.
-set decided [get_ports {decision skip}]
+set decided [get_ports {decision skip vc_low}]
 set_input_delay -clock ready -clock_fall -max [expr {$vibration_period - $ready_width}] $decided
 set_input_delay -clock ready -clock_fall -min $half_period $decided
 
@@ -41,6 +65,10 @@ set_input_delay -clock ready -clock_fall -min $half_period $decided
 # half a vibration period from either TRIG_MIN.
 set_input_delay -clock trig_min -add_delay -max [expr {$half_period + $wake_length}] [get_ports skip]
 set_input_delay -clock trig_min -add_delay -min $half_period [get_ports skip]
+
+# Each of SKIP's references times only the registers of its own clock.
+set_false_path -from [get_clocks ready] -through [get_ports skip] -to $trig_min_registers
+set_false_path -from [get_clocks trig_min] -through [get_ports skip] -to $ready_registers
 
 # STATIC INPUTS
 # CODE_IN and CODE_LOAD change only while RST_N is low, so no path from them

@@ -13,8 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "controller.sdc"
 TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
+LEAKAGE_SCRIPT = ROOT / "flow" / "leakage.tcl"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 RC_RULES = {"slow": "max", "fast": "min"}     # extraction rules for each corner
+CLOCKS = ("trig_top", "trig_min", "ready")
+LEAKAGE_LIBERTY = {                           # 100 C is the hottest view in the kit
+    "tt": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+    "hot": "sky130_fd_sc_hd__tt_100C_1v80.lib",
+}
 
 
 class FlowError(Exception):
@@ -73,6 +79,56 @@ def worst_slack(output):
     if missing:
         raise FlowError(f"no worst slack {' or '.join(sorted(missing))} in the timing output")
     return min(slack.values()), slack
+
+
+def crossing_slack(output):
+    """Worst setup slack of each crossing between the clock domains, in ns."""
+    slack = {}
+    for launch, capture, text in re.findall(r"^crossing (\S+) (\S+) (\S+)\s*$", output, re.MULTILINE):
+        if (launch, capture) in slack:
+            raise FlowError(f"crossing {launch} to {capture} printed twice")
+        if text == "none":
+            raise FlowError(f"no constrained path from {launch} to {capture}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise FlowError(f"crossing {launch} to {capture}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FlowError(f"crossing {launch} to {capture} has slack {text}")
+        slack[launch, capture] = value
+    expected = {(launch, capture) for launch in CLOCKS for capture in CLOCKS if launch != capture}
+    missing = expected - slack.keys()
+    if missing:
+        raise FlowError("no crossing " + ", ".join(f"{a} to {b}" for a, b in sorted(missing))
+                        + " in the timing output")
+    return slack
+
+
+def worst_crossing(slack):
+    """The crossing with the least slack, as (launch, capture, slack)."""
+    launch, capture = min(slack, key=slack.get)
+    return launch, capture, slack[launch, capture]
+
+
+def leakage_nw(report):
+    """Total leakage of report_power's JSON, in nW."""
+    try:
+        value = json.loads(report)["Total"]["leakage"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"no total leakage in the power report ({error})") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"total leakage {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise FlowError(f"total leakage is {value} W")
+    return value * 1e9
+
+
+def leakage_cells(output):
+    """Count of cells with a Liberty view that leakage.tcl summed."""
+    missing = re.findall(r"^no view (\S+)", output, re.MULTILINE)
+    if missing:
+        raise FlowError("cells without a Liberty view: " + ", ".join(sorted(set(missing))))
+    return last_count(output, r"^cells (\d+)\s*$", "cell count")
 
 
 def constraint_warnings(output):
@@ -181,7 +237,26 @@ def corner_slack(work, corner, liberty, odb):
     warnings = constraint_warnings(output)
     if warnings:
         raise FlowError(f"check_setup at {corner}: " + "; ".join(warnings[:5]))
-    return worst_slack(output)
+    return worst_slack(output) + (crossing_slack(output),)
+
+
+def leakage(work, name, odb):
+    liberty = Path(setting("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / LEAKAGE_LIBERTY[name]
+    if not liberty.is_file():
+        raise FlowError(f"missing {liberty}")
+    report = work / f"leakage_{name}.json"
+    if report.exists():
+        report.unlink()
+    environment = dict(os.environ, LEAKAGE_LIBERTY=str(liberty), LEAKAGE_ODB=str(odb),
+                       LEAKAGE_JSON=str(report))
+    log_path = work / f"leakage_{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run([tool("openroad"), "-exit", "-no_init", "-threads", "1", str(LEAKAGE_SCRIPT)],
+                                cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode:
+        raise FlowError(f"leakage at {name} failed (exit {result.returncode}), see {log_path}")
+    cells = leakage_cells(log_path.read_text(errors="replace"))
+    return leakage_nw(read(report)), cells
 
 
 def cell_count(folders):
@@ -217,16 +292,28 @@ def main():
         if corner not in RC_RULES:
             raise FlowError(f"no extraction rules for corner {corner}")
         liberty = flow_variable(work, f"{corner.upper()}_LIB_FILES")
-        slack[corner], checks = corner_slack(work, corner, liberty, odb)
-        print(f"# {corner}: setup {checks['max']:.3f} ns, hold {checks['min']:.3f} ns", flush=True)
+        slack[corner], checks, crossings = corner_slack(work, corner, liberty, odb)
+        launch, capture, worst = worst_crossing(crossings)
+        print(f"# {corner}: setup {checks['max']:.3f} ns, hold {checks['min']:.3f} ns, "
+              f"crossings {worst:.3f} ns ({launch} to {capture})", flush=True)
     if set(slack) != set(RC_RULES):
         raise FlowError(f"the flow's corners are {sorted(slack)}, not slow and fast")
+
+    power = {}
+    for name in LEAKAGE_LIBERTY:
+        power[name], summed = leakage(work, name, odb)
+        if summed != cells - taps:
+            raise FlowError(f"leakage at {name} summed {summed} cells of {cells - taps}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# {cells} cells with {taps} taps, {drc} routing and {antenna} antenna violations")
     print(f"violations = {drc + antenna}")
     print(f"slack_slow_ns = {slack['slow']:.3f}")
     print(f"slack_fast_ns = {slack['fast']:.3f}")
+    print(f"# leakage of {cells - taps} cells from {LEAKAGE_LIBERTY['tt'].removesuffix('.lib')}"
+          f" and {LEAKAGE_LIBERTY['hot'].removesuffix('.lib')}")
+    print(f"leakage_tt_nw = {power['tt']:.4g}")
+    print(f"leakage_hot_nw = {power['hot']:.4g}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 

@@ -23,3 +23,20 @@ report_checks -path_delay max -group_path_count 5 -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap} -digits 3
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# CLOCK CROSSINGS
+# The worst setup path of each crossing between register domains, or none
+# when the crossing has no constrained path.
+set clocks {trig_top trig_min ready}
+foreach launch $clocks {
+  foreach capture $clocks {
+    if {$launch eq $capture} continue
+    set paths [find_timing_paths -path_delay max -sort_by_slack -from [all_registers -clock $launch] \
+                   -to [all_registers -clock $capture]]
+    if {[llength $paths] == 0} {
+      puts "crossing $launch $capture none"
+    } else {
+      puts [format "crossing %s %s %.4f" $launch $capture [get_property [lindex $paths 0] slack]]
+    }
+  }
+}

@@ -8,6 +8,7 @@ module controller (
     input  logic       ready,
     input  logic       decision,     // VC(Final) above VBAT, stable while READY is high
     input  logic       skip,         // held by the power stage until the next wake
+    input  logic       vc_low,       // top-up limited from a near-empty CVAR, held like SKIP
     input  logic       bias_ready,
     input  logic       code_load,    // warm start from code_in
     input  logic [4:0] code_in,
@@ -55,11 +56,13 @@ module controller (
   end
 
   // CODE STEP
-  // DECISION and SKIP are taken at READY's fall, after both have been stable
-  // for the whole pulse. Until the first decision after a reset the code and
-  // step come from the start mode, so every register keeps a constant reset
-  // value, and that first decision is ignored because the remnant before it
-  // is unknown.
+  // DECISION, SKIP and VC_LOW are taken at READY's fall, after all three have
+  // been stable for the whole pulse. Until the first decision after a reset
+  // the code and step come from the start mode, so every register keeps a
+  // constant reset value, and that first decision is ignored because the
+  // remnant before it is unknown. A top-up limited by the VC-low guard keeps
+  // code and step but counts as that first decision, because SH still closes
+  // after it. A skip counts as neither, and wins if both are set.
   logic [4:0] code_base;
   logic [3:0] step_base;
   logic [5:0] code_up, code_down;
@@ -82,7 +85,7 @@ module controller (
       step_q      <= 4'd0;
     end else begin
       harvest_set <= ~harvest_clear;
-      if (skip || !started) begin
+      if (skip || vc_low || !started) begin
         code_q <= code_base;
         step_q <= step_base;
         if (!skip) started <= 1'b1;

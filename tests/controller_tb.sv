@@ -4,7 +4,7 @@
 module controller_tb;
 
   logic rst_n;
-  logic trig_top = 0, trig_min = 0, ready = 0, decision = 0, skip = 0;
+  logic trig_top = 0, trig_min = 0, ready = 0, decision = 0, skip = 0, vc_low = 0;
   logic bias_ready = 0, code_load = 0;
   logic [4:0] code_in = 0;
   logic wake, harvest;
@@ -23,7 +23,7 @@ module controller_tb;
 
   task automatic reset(input logic load, input logic [4:0] value);
     rst_n = 0; code_load = load; code_in = value; bias_ready = 1;
-    trig_top = 0; trig_min = 0; ready = 0; skip = 0;
+    trig_top = 0; trig_min = 0; ready = 0; skip = 0; vc_low = 0;
     #10 rst_n = 1; #10;
   endtask
 
@@ -66,6 +66,22 @@ module controller_tb;
     check("harvest low after TRIG_MIN", !harvest);
     #100 trig_min = 0; #100;
     skip = 0;
+  endtask
+
+  // A top-up from a near-empty CVAR: VC_LOW is set early in the wake and
+  // held until the next one.
+  task automatic limited(input logic above);
+    trig_top = 1; #5;
+    check("wake for a VC-low top-up", wake);
+    vc_low = 1;
+    decision = above;
+    #100 ready = 1; #20 ready = 0; #5;
+    check("harvest high after a VC-low top-up", harvest);
+    #5 trig_top = 0;
+    #100 trig_min = 1; #5;
+    check("harvest low after TRIG_MIN", !harvest);
+    #100 trig_min = 0; #100;
+    vc_low = 0;
   endtask
 
   initial begin
@@ -203,6 +219,39 @@ module controller_tb;
     decision = 0;
     #50 ready = 1; #20 ready = 0; trig_top = 0; #10;
     check("code stepped after late TRIG_MIN", code == 5'd13);
+
+    // VC-LOW TOP-UP
+    reset(0, 5'd0);
+    limited(1);
+    check("VC-low top-up after a cold reset keeps code 16", code == 5'd16);
+    cycle(1);
+    check("step 8 counted after a VC-low top-up", code == 5'd8);
+    limited(1);
+    check("VC-low top-up keeps code 8", code == 5'd8);
+    cycle(0);
+    check("step 4 kept over a VC-low top-up", code == 5'd12);
+    reset(1, 5'd31);
+    limited(1);
+    check("VC-low top-up keeps warm code 31", code == 5'd31);
+    cycle(1);
+    check("step 1 after a VC-low warm start", code == 5'd30);
+    reset(1, 5'd20);
+    cycle(0);
+    limited(0);
+    check("VC-low top-up after the ignored first decision keeps the code", code == 5'd20);
+    cycle(0);
+    check("step 1 up after a VC-low top-up", code == 5'd21);
+
+    // VC_LOW WITH SKIP
+    reset(0, 5'd0);
+    vc_low = 1;
+    skipped(1);
+    vc_low = 0;
+    check("SKIP with VC_LOW keeps code 16", code == 5'd16);
+    cycle(1);
+    check("first decision still ignored after SKIP with VC_LOW", code == 5'd16);
+    cycle(1);
+    check("step 8 down after SKIP with VC_LOW", code == 5'd8);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

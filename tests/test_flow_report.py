@@ -105,3 +105,76 @@ def test_constraint_warnings_between_markers():
     assert flow.constraint_warnings(output)[0].startswith("Warning: There are 2")
     with pytest.raises(flow.FlowError):
         flow.constraint_warnings("worst slack max 1\n")
+
+
+# CLOCK CROSSINGS
+
+def timing_output():
+    return (CASES / "flow_timing.log").read_text()
+
+
+def test_crossing_slack_of_each_pair():
+    slack = flow.crossing_slack(timing_output())
+    assert len(slack) == 6
+    assert slack["trig_top", "ready"] == pytest.approx(38.5162)
+    assert slack["ready", "trig_top"] == pytest.approx(767197.375)
+    assert slack["ready", "trig_min"] == pytest.approx(382598.3125)
+
+
+def test_worst_slack_beside_the_crossings():
+    assert flow.worst_slack(timing_output())[0] == pytest.approx(0.8598)
+
+
+def test_worst_crossing_in_either_order():
+    assert flow.worst_crossing({("trig_top", "ready"): 38.5, ("ready", "trig_min"): -2.0}) == (
+        "ready", "trig_min", -2.0)
+    assert flow.worst_crossing({("ready", "trig_min"): 38.5, ("trig_top", "ready"): -2.0}) == (
+        "trig_top", "ready", -2.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("crossing trig_top ready 38.5162", "crossing trig_top ready none"),
+    ("crossing trig_top ready 38.5162", "crossing trig_top ready 38.5ns"),
+    ("crossing trig_top ready 38.5162", "crossing trig_top ready inf"),
+    ("crossing trig_top ready 38.5162", ""),
+    ("crossing trig_top ready 38.5162", "crossing trig_top ready 38.5162\ncrossing trig_top ready 40.0"),
+])
+def test_missing_or_garbled_crossing_fails(old, new):
+    output = timing_output()
+    assert old in output
+    with pytest.raises(flow.FlowError):
+        flow.crossing_slack(output.replace(old, new))
+
+
+# LEAKAGE
+
+def test_leakage_in_nanowatts():
+    assert flow.leakage_nw((CASES / "flow_leakage.json").read_text()) == pytest.approx(0.5964665, rel=1e-6)
+
+
+@pytest.mark.parametrize("report", [
+    "",
+    "{",
+    '{"Sequential": {"leakage": 1.8e-10}}',
+    '{"Total": {"internal": 1.6e-04}}',
+    '{"Total": {"leakage": "5.96e-10"}}',
+    '{"Total": {"leakage": 0}}',
+    '{"Total": {"leakage": -5.96e-10}}',
+    '{"Total": {"leakage": NaN}}',
+    '{"Total": [5.96e-10]}',
+])
+def test_missing_or_garbled_leakage_fails(report):
+    with pytest.raises(flow.FlowError):
+        flow.leakage_nw(report)
+
+
+def test_leakage_cell_count():
+    assert flow.leakage_cells((CASES / "flow_leakage.log").read_text()) == 127
+
+
+def test_cell_without_a_view_fails():
+    log = (CASES / "flow_leakage.log").read_text()
+    with pytest.raises(flow.FlowError, match="sky130_fd_sc_hd__a22o_1"):
+        flow.leakage_cells("no view sky130_fd_sc_hd__a22o_1\n" + log)
+    with pytest.raises(flow.FlowError):
+        flow.leakage_cells(log.replace("cells 127", ""))
