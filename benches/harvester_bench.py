@@ -1,6 +1,8 @@
 """Whole-macro runs of the harvester in ngspice, for the topup and cycle benches."""
 
+import math
 import os
+import re
 import resource
 import subprocess
 from dataclasses import dataclass
@@ -17,10 +19,19 @@ TOPUP_END = 215e-6
 CYCLE_START = 220e-6        # first CVAR maximum of a cycle run
 PACE_STEP = 2e-9            # PWL corner spacing while a top-up runs
 PACE_LENGTH = 1.2e-6
+SWITCHING_STEP = 100e-9     # PWL corner spacing while the code first switches the tap tree
+RAMP_END = 11e-6            # the 10 us VBAT and VLOGIC ramps, with a margin
+RELEASE_WINDOW = 1e-6       # after RST_N rises and CODE_IN reaches the tree
 IDLE_STEP = 1e-6            # longest time step elsewhere; 100 ns gave the same figures at 1.7 times the CPU
 TAP_SETTLED = 140e-9        # after WAKE, the slowest tap settling (ss, code 0)
 RESET_RELEASE = 15e-6
 REMNANT_START = 11e-6       # after the 10 us VBAT ramp
+RESET_OPEN = 20e-6          # the reset switch opens at CVAR(min), which rises to CVAR(max) at TOPUP_START
+# A code change while the string is idle kicks its nodes up to about 0.6 V past
+# VBAT_CTL for some 20 ns, until the tree's drain junctions clamp them, with
+# either poly resistor. The kit model's false solution lies at tens to hundreds
+# of volts, so a run is void only past a full volt.
+STRING_MARGIN = 1.0         # V outside VSS and VBAT that voids a run
 COSIM_LINK = "controller_cosim.vvp"
 STOP_AFTER = 0.1e-6         # run on after SH closes, past the reading of the code pins 50 ns after READY falls
 
@@ -42,6 +53,8 @@ VECTORS = {
     "skip": "v(xdut.skip_h)",
     "bias_ready": "v(xdut.bias_ready_h)",
     "tap": "v(xdut.xenergize.tap)",
+    "sn_gate": "v(xdut.xpower.sn_gate)",
+    "sp_gate": "v(xdut.xpower.sp_gate)",
     "code4": "v(code4)",
     "code3": "v(code3)",
     "code2": "v(code2)",
@@ -75,6 +88,18 @@ def level(value, vlogic):
     return f"{vlogic if value else 0}"
 
 
+def string_nodes(schematic=ROOT / "spice/energize_comparator.spice"):
+    """Inner nodes of the energize comparator's tap string, from its schematic."""
+    nodes = []
+    for line in Path(schematic).read_text().splitlines():
+        match = re.match(r"XR\w*\s+(\S+)\s+(\S+)\s", line, re.I)
+        if match:
+            nodes += [n.lower() for n in match.groups() if n.upper() not in ("VSS", "VBAT_CTL") and n.lower() not in nodes]
+    if not nodes:
+        raise measure.MeasureError(f"no string units in {schematic}")
+    return nodes
+
+
 def pace(windows, length=PACE_LENGTH):
     """PWL corners every PACE_STEP inside each window, which cap the time step there.
 
@@ -83,16 +108,67 @@ def pace(windows, length=PACE_LENGTH):
     and let the latch settle to an arbitrary side. ngspice cuts the step to a
     tenth of the corner spacing after every corner, so the spacing is kept at
     2 ns: at 0.5 ns the steps never grew past about 80 ps.
+
+    Corners every SWITCHING_STEP also run through the VBAT ramp and the reset
+    release. There the code's level shifters first switch the tap tree, and
+    with long steps Newton once threw the res_xhigh_po string into the kit
+    model's negative-resistance region (a node at -333 V), which no real
+    string reaches. This is a numerical aid, not part of the design.
     """
     points = ["0 0"]
-    for start in windows:
-        count = int(length / PACE_STEP)
-        points += [f"{start + k * PACE_STEP:.10g} {1e-3 * (k % 2)}" for k in range(count)]
+    slow = [(SWITCHING_STEP, k * SWITCHING_STEP) for k in range(1, int(RAMP_END / SWITCHING_STEP) + 1)]
+    slow += [(SWITCHING_STEP, RESET_RELEASE + k * SWITCHING_STEP)
+             for k in range(int(RELEASE_WINDOW / SWITCHING_STEP) + 1)]
+    fast = [(PACE_STEP, start + k * PACE_STEP) for start in windows for k in range(int(length / PACE_STEP))]
+    times = sorted({round(time, 15) for _, time in slow + fast})
+    points += [f"{time:.10g} {1e-3 * (k % 2)}" for k, time in enumerate(times)]
     return "PWL(" + " ".join(points) + ")"
 
 
+def string_lines(nodes):
+    """Control lines that print the lowest and highest voltage of every string node."""
+    lines = []
+    for node in nodes:
+        lines += [f"let string_low = vecmin(v(xdut.xenergize.{node}))",
+                  f"let string_high = vecmax(v(xdut.xenergize.{node}))",
+                  f'echo "string_node {node} $&string_low $&string_high"']
+    return "\n".join(lines)
+
+
+def check_string(log, vbat, nodes):
+    """The run is void when any string node has left VSS - margin to VBAT + margin.
+
+    The kit's xhigh_po model has a false solution with segments at hundreds of
+    volts, and a run that reached it says nothing about the circuit.
+    """
+    found = {}
+    for match in re.finditer(r"^string_node (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        try:
+            found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+        except ValueError:
+            raise measure.MeasureError(f"garbled string line: {match.group(0)}") from None
+        if not all(map(math.isfinite, found[match.group(1)])):
+            raise measure.MeasureError(f"string line not finite: {match.group(0)}")
+    missing = [n for n in nodes if n not in found]
+    if missing:
+        raise measure.MeasureError(f"no range printed for string nodes {missing[:4]}")
+    worst_low = min(found[n][0] for n in nodes)
+    worst_high = max(found[n][1] for n in nodes)
+    if worst_low < -STRING_MARGIN or worst_high > vbat + STRING_MARGIN:
+        bad = [n for n in nodes if found[n][0] < -STRING_MARGIN or found[n][1] > vbat + STRING_MARGIN]
+        raise measure.MeasureError(f"string nodes {bad[:4]} reached {worst_low:.3g} to {worst_high:.3g} V: "
+                                   "the run fell into the xhigh_po model's false solution")
+    return worst_low, worst_high
+
+
 def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax, data_file, stop_after=None,
-         remnant_start=REMNANT_START, pace_length=PACE_LENGTH):
+         remnant_start=REMNANT_START, pace_length=PACE_LENGTH, reset_open=None, depth=None, cmax=CMAX, cmin=CMIN):
+    """A whole-macro deck. The remnant is a charge put on CVAR at remnant_start;
+    with reset_open set, a switch holds VC at the cell from remnant_start until
+    reset_open instead, where the caller puts CVAR at its minimum, so that the
+    run starts from a reset as a real cycle ends, SW charge included. depth,
+    a list of (time, share of the full swing), makes the vibration's swing
+    change during the run."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     bits = [(code >> b) & 1 for b in (4, 3, 2, 1, 0)]
@@ -101,6 +177,20 @@ def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax,
         f"Rcode_in{4 - i} cin{4 - i}_src cin{4 - i} 1k"
         for i, bit in enumerate(bits))
     saves = " ".join(VECTORS.values())
+    string_saves = " ".join(f"v(xdut.xenergize.{node})" for node in string_nodes())
+    if depth is None:
+        cvar = f"Xcvar vc_pkg 0 cvar cmax={cmax} cmin={cmin} freq={cvar_freq} tmax={cvar_tmax}"
+    else:
+        points = " ".join(f"{time:.9g} {share:.6g}" for time, share in depth)
+        cvar = (f"Vdepth depth 0 PWL({points})\n"
+                f"Xcvar vc_pkg 0 depth cvar_swing cmax={cmax} cmin={cmin} freq={cvar_freq} tmax={cvar_tmax}")
+    if reset_open is None:
+        reset = "* none"
+    else:
+        reset = (f"Sreset bat vc_pkg reset_on 0 reset_switch\n"
+                 f"Vreset reset_on 0 PWL(0 0 {remnant_start:.9g} 0 {remnant_start + 1e-9:.9g} 1 "
+                 f"{reset_open:.9g} 1 {reset_open + 1e-9:.9g} 0)\n"
+                 f".model reset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e13")
     if stop_after is None:
         stop_lines = f"tran 10n {end:.9g} 0 {IDLE_STEP:.3g}"
     else:
@@ -135,13 +225,18 @@ Vi_logic vlogic vlogic_pin 0
 Xbond_sw sw_pin sw_pkg 0 bondwire
 Xbond_vc vc_pin vc_pkg 0 bondwire
 Xlx sw_pkg vc_pkg inductor
-Xcvar vc_pkg 0 cvar cmax={CMAX} cmin={CMIN} freq={cvar_freq} tmax={cvar_tmax}
+{cvar}
 .ic v(vc_pkg)=0 v(vc_pin)=0
 
 * REMNANT
 * The charge left by the last reset is put on CVAR after the VBAT ramp. Set at
 * t = 0, it would leak into the cell through SP's drain diode while VBAT is low.
 Iremnant 0 vc_pkg PWL(0 0 {remnant_start} 0 {remnant_start + 1e-9} {remnant / 1e-6} {remnant_start + 1e-6} {remnant / 1e-6} {remnant_start + 1e-6 + 1e-9} 0)
+
+* RESET AT CVAR(MIN)
+* The bench's stand-in for SH at the end of the last harvest. SD is closed while
+* idle, so SW is charged with VC and shares its charge as CVAR rises.
+{reset}
 
 * STEP CAP
 Vpace pace 0 {pace(top_times, pace_length)}
@@ -170,15 +265,16 @@ Ccode0 code0 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {saves}
+save {saves} {string_saves}
 {stop_lines}
 wrdata {data_file} {saves}
+{string_lines(string_nodes())}
 .endc
 .end
 """
 
 
-def simulate(text, workdir, name, vectors=VECTORS, cosim=True):
+def simulate(text, workdir, name, vectors=VECTORS, cosim=True, string=True):
     workdir = Path(workdir)
     deck_path = workdir / f"{name}.sp"
     if cosim:
@@ -195,7 +291,10 @@ def simulate(text, workdir, name, vectors=VECTORS, cosim=True):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {deck_path}, see {name}.log")
-    return measure.load_table(data_path, list(vectors)), cpu
+    table = measure.load_table(data_path, list(vectors))
+    if string:
+        check_string((workdir / f"{name}.log").read_text(), float(table["vbat"].max()), string_nodes())
+    return table, cpu
 
 
 def code_from_pins(table, t, vlogic):
@@ -237,6 +336,8 @@ def topup_figures(table, corner, loaded_code):
     if drawn <= 0:
         raise measure.MeasureError("no battery energy drawn during the top-up")
     window = (t >= t_wake) & (t <= t_strobe)
+    t_sn_on = measure.crossing(t, table["sn_gate"], half, "rise", after=t_wake)
+    t_sn_off = measure.crossing(t, table["sn_gate"], half, "fall", after=t_sn_on)
     return {
         "decision": measure.value_at(t, table["decision"], t_ready + 2e-9) > half,
         "vbat": vbat,
@@ -249,6 +350,7 @@ def topup_figures(table, corner, loaded_code):
         "delivered_nj": 1e9 * delivered,
         "drawn_nj": 1e9 * drawn,
         "peak_il_ma": 1e3 * float(abs(table["i_lx"][window]).max()),
+        "lx_at_sn_off_ma": 1e3 * measure.value_at(t, table["i_lx"], t_sn_off),
         "t_wake_us": 1e6 * t_wake,
         "code_after": code_from_pins(table, t_ready_fall + 50e-9, corner.vlogic),
         "loaded_code": loaded_code,
@@ -256,9 +358,14 @@ def topup_figures(table, corner, loaded_code):
 
 
 def topup_run(corner, code, workdir):
-    """One top-up at code, warm-started, from the remnant VC(min) after the VBAT ramp."""
-    remnant = corner.vdd * (CMIN + CP)
-    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, remnant, 1e-3, 0, "DATA_FILE", stop_after=STOP_AFTER)
+    """One top-up at code, warm-started, from a reset at CVAR(min) after the VBAT ramp.
+
+    CVAR runs one half swing from its minimum at RESET_OPEN to its maximum at
+    the top-up, faster than the vibration, which only the leakage would notice.
+    """
+    freq = 1 / (2 * (TOPUP_START - RESET_OPEN))
+    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, 0.0, freq, TOPUP_START, "DATA_FILE",
+                stop_after=STOP_AFTER, reset_open=RESET_OPEN)
     table, cpu = simulate(text, workdir, f"topup_code{code}")
     figures = topup_figures(table, corner, code)
     figures["cpu_s"] = cpu

@@ -11,6 +11,16 @@ Vsense sense VSS 0
 Fcharge VC VSS Vsense 1
 .ends cvar
 
+* The same capacitor with a swing that follows node DEPTH (0 to 1 of the full
+* swing), for runs in which the vibration weakens or recovers. DEPTH must only
+* change near a maximum of CVAR, where the swing term is zero.
+.subckt cvar_swing VC VSS DEPTH cmax=391.4p cmin=100p freq=1.3k tmax=0
+Bcharge q VSS V={1e9 * ({cmax} - ({cmax} - {cmin}) * v(DEPTH, VSS) * (1 - cos(2 * pi * {freq} * (time - {tmax}))) / 2) * v(VC, VSS)}
+Cslope q sense 1n
+Vsense sense VSS 0
+Fcharge VC VSS Vsense 1
+.ends cvar_swing
+
 * Inductor, Q of 30 at 2.5 MHz
 .subckt inductor A B
 Lx A mid 10u

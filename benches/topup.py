@@ -24,7 +24,8 @@ def search(corner, workdir, log):
         runs[code] = figures
         log(f"code {code}: VC(Final) {figures['vc_final']:.4f} V, VBAT {figures['vbat']:.4f} V, "
             f"decision {'above' if figures['decision'] else 'below'}, "
-            f"efficiency {figures['efficiency_pct']:.2f} %, next code {figures['code_after']}, "
+            f"efficiency {figures['efficiency_pct']:.2f} %, LX at SN off {figures['lx_at_sn_off_ma']:.2f} mA, "
+            f"VC at wake {figures['vc_start']:.4f} V, next code {figures['code_after']}, "
             f"cpu {figures['cpu_s']:.0f} s")
         decisions = {c: r["decision"] for c, r in runs.items()}
         pair = measure.settled_pair(decisions)
@@ -53,6 +54,8 @@ def main():
     print(f"efficiency_pct = {min(r['efficiency_pct'] for r in at_pair):.2f}")
     print(f"vc_sag_mv = {measure.worst([r['sag_mv'] for r in at_pair]):.2f}")
     print(f"peak_il_ma = {max(r['peak_il_ma'] for r in at_pair):.2f}")
+    print(f"lx_at_sn_off_ma = {measure.worst([r['lx_at_sn_off_ma'] for r in at_pair]):.2f}")
+    print(f"vc_start_v = {at_pair[0]['vc_start']:.4f}")
     print(f"code_step_ok = {int(steps_ok)}")
     print(f"topups = {len(runs)}")
     cpu = time.process_time() - start + sum(r["cpu_s"] for r in runs.values())

@@ -6,9 +6,9 @@ from pathlib import Path
 import gdstk
 
 # STRING UNIT
-RES_KIND = "sky130_fd_pr__res_high_po"
-RES_W = 0.35
-RES_L = 3.95
+RES_KIND = "sky130_fd_pr__res_xhigh_po_1p41"
+RES_W = 1.41                # fixed by the device name
+RES_L = 3.28
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/energize_comparator.spice"
@@ -22,7 +22,7 @@ LAYER = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
     "rpm": (86, 20), "urpm": (79, 20), "polyres": (66, 13),
 }
-TEXT = {"met2": (69, 5), "met3": (70, 5)}
+TEXT = {"li": (67, 5), "met2": (69, 5), "met3": (70, 5)}
 PIN = (69, 16)
 
 CONTACT_TO_GATE = 0.195        # source/drain contact centre to gate edge
@@ -329,9 +329,10 @@ def inverter_row(inverters):
 def string_units():
     units = []
     for line in SCHEMATIC.read_text().splitlines():
-        match = re.match(r"(XR\w*)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+w=(\S+)\s+l=(\S+)", line, re.I)
+        match = re.match(r"(XR\w*)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+(?:w=(\S+)\s+)?l=(\S+)", line, re.I)
         if match:
             name, a, b, kind, w, l = match.groups()
+            w = RES_W if w is None and kind == RES_KIND else float(w or "nan")
             if (kind, float(w), float(l)) != (RES_KIND, RES_W, RES_L):
                 sys.exit(f"{name} is {kind} w={w} l={l} in the schematic, "
                          f"but the layout draws {RES_KIND} w={RES_W} l={RES_L}")
@@ -341,7 +342,8 @@ def string_units():
 
 def string_row(units, pitch):
     """One row of equal units, series ends joined by li across the gaps. Returns
-    the drawing and the gap position of every node that leaves the row."""
+    the drawing, the gap position of every node that leaves the row, and a
+    point on li of every inner node, for its label."""
     d = Drawing()
     half = RES_L / 2
     head = half + 2.08
@@ -404,7 +406,14 @@ def string_row(units, pitch):
             else:
                 d.pins.append((net, at, sign * mid, "up"))
     tap_strip(d, "p", xs[0] - 1.5, xs[-1] + 1.0, tap_y, "VSS", xs[0] - 1.0, "up")
-    return d, nodes
+
+    # every inner node is named, so that the benches can watch it in the extracted netlist
+    inner = {}
+    for x, side in zip(xs, sides):
+        for net, s in side.items():
+            if s and net not in ("VSS", "VBAT_CTL"):
+                inner.setdefault(net, ("li", x, s * (half + 1.0)))
+    return d, nodes, inner
 
 
 # SWITCH TREE
@@ -573,7 +582,7 @@ def main():
     # the string is drawn last, from the schematic as it now stands
     units = string_units()
     pitch = snap(max(2 * (2 * CONTACT_TO_GATE + 0.5), RES_W + 0.6))
-    string, nodes = string_row(units, pitch)
+    string, nodes, inner = string_row(units, pitch)
 
     def facing(lower, upper):
         return ([p for p in lower.pins if p[3] == "up"], [p for p in upper.pins if p[3] == "down"])
@@ -655,7 +664,7 @@ def main():
         x = spine_x[net]
         cell.add(gdstk.rectangle((x - STUB / 2, y_top - 0.5), (x + STUB / 2, y_top), *PIN))
         cell.add(gdstk.Label(net, (x, y_top - 0.25), layer=TEXT["met2"][0], texttype=TEXT["met2"][1]))
-    for net, (metal, x, yy) in {**labels, **probe}.items():
+    for net, (metal, x, yy) in {**inner, **labels, **probe}.items():
         cell.add(gdstk.Label(net, (x, yy), layer=TEXT[metal][0], texttype=TEXT[metal][1]))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(OUT)

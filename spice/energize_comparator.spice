@@ -19,101 +19,101 @@ XC4_P CODE4_B CODE4 VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=
 
 * STRING
 * The switch sits at the bottom and the idle string is held at VBAT_CTL, so the
-* tap falls from above at wake and TRIP stays low while it settles. The units
-* are res_high_po, not the res_xhigh_po that the specification names: the
-* xhigh_po model falls into a false solution (string nodes at -330 V) in
-* whole-macro runs, even with the string's bottom driven while idle.
+* tap falls from above at wake and TRIP stays low while it settles. XSTRING_HOLD
+* drives the bottom while idle, because a res_xhigh_po string left to float once
+* fell into the model's false solution (segments at -180 V) when the switch
+* closed. The units are the fixed-width 1.41 um device that Magic extracts.
 XSTRING_EN STRING_BOTTOM EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.4 kohm at ss, under 1 mV of tap error
 XSTRING_HOLD STRING_BOTTOM EN VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, carries no current
-XR_DUMMY_LOW VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ layout dummy
+XR_DUMMY_LOW VSS VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ layout dummy
 * 38.75 units below tap 0
-XR1 STRING_BOTTOM LOW0 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: one unit
-XR2 STRING_BOTTOM LOWQ_1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: in parallel with three
-XR3 LOWQ_1 LOWQ_2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: in parallel with three
-XR4 LOWQ_2 LOW0 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: in parallel with three
-XR5 LOW0 LOW1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR6 LOW1 LOW2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR7 LOW2 LOW3 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR8 LOW3 LOW4 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR9 LOW4 LOW5 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR10 LOW5 LOW6 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR11 LOW6 LOW7 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR12 LOW7 LOW8 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR13 LOW8 LOW9 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR14 LOW9 LOW10 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR15 LOW10 LOW11 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR16 LOW11 LOW12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR17 LOW12 LOW13 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR18 LOW13 LOW14 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR19 LOW14 LOW15 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR20 LOW15 LOW16 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR21 LOW16 LOW17 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR22 LOW17 LOW18 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR23 LOW18 LOW19 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR24 LOW19 LOW20 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR25 LOW20 LOW21 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR26 LOW21 LOW22 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR27 LOW22 LOW23 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR28 LOW23 LOW24 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR29 LOW24 LOW25 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR30 LOW25 LOW26 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR31 LOW26 LOW27 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR32 LOW27 LOW28 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR33 LOW28 LOW29 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR34 LOW29 LOW30 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR35 LOW30 LOW31 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR36 LOW31 LOW32 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR37 LOW32 LOW33 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR38 LOW33 LOW34 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR39 LOW34 LOW35 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR40 LOW35 LOW36 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR41 LOW36 LOW37 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR42 LOW37 S0 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
+XR1 STRING_BOTTOM LOW0 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: one unit
+XR2 STRING_BOTTOM LOWQ_1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: in parallel with three
+XR3 LOWQ_1 LOWQ_2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: in parallel with three
+XR4 LOWQ_2 LOW0 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: in parallel with three
+XR5 LOW0 LOW1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR6 LOW1 LOW2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR7 LOW2 LOW3 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR8 LOW3 LOW4 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR9 LOW4 LOW5 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR10 LOW5 LOW6 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR11 LOW6 LOW7 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR12 LOW7 LOW8 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR13 LOW8 LOW9 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR14 LOW9 LOW10 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR15 LOW10 LOW11 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR16 LOW11 LOW12 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR17 LOW12 LOW13 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR18 LOW13 LOW14 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR19 LOW14 LOW15 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR20 LOW15 LOW16 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR21 LOW16 LOW17 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR22 LOW17 LOW18 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR23 LOW18 LOW19 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR24 LOW19 LOW20 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR25 LOW20 LOW21 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR26 LOW21 LOW22 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR27 LOW22 LOW23 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR28 LOW23 LOW24 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR29 LOW24 LOW25 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR30 LOW25 LOW26 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR31 LOW26 LOW27 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR32 LOW27 LOW28 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR33 LOW28 LOW29 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR34 LOW29 LOW30 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR35 LOW30 LOW31 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR36 LOW31 LOW32 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR37 LOW32 LOW33 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR38 LOW33 LOW34 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR39 LOW34 LOW35 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR40 LOW35 LOW36 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR41 LOW36 LOW37 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR42 LOW37 S0 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
 * one unit a code step
-XR43 S0 S1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR44 S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR45 S2 S3 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR46 S3 S4 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR47 S4 S5 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR48 S5 S6 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR49 S6 S7 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR50 S7 S8 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR51 S8 S9 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR52 S9 S10 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR53 S10 S11 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR54 S11 S12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR55 S12 S13 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR56 S13 S14 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR57 S14 S15 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR58 S15 S16 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR59 S16 S17 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR60 S17 S18 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR61 S18 S19 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR62 S19 S20 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR63 S20 S21 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR64 S21 S22 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR65 S22 S23 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR66 S23 S24 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR67 S24 S25 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR68 S25 S26 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR69 S26 S27 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR70 S27 S28 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR71 S28 S29 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR72 S29 S30 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR73 S30 S31 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
+XR43 S0 S1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR44 S1 S2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR45 S2 S3 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR46 S3 S4 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR47 S4 S5 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR48 S5 S6 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR49 S6 S7 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR50 S7 S8 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR51 S8 S9 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR52 S9 S10 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR53 S10 S11 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR54 S11 S12 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR55 S12 S13 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR56 S13 S14 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR57 S14 S15 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR58 S15 S16 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR59 S16 S17 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR60 S17 S18 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR61 S18 S19 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR62 S19 S20 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR63 S20 S21 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR64 S21 S22 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR65 S22 S23 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR66 S23 S24 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR67 S24 S25 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR68 S25 S26 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR69 S26 S27 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR70 S27 S28 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR71 S28 S29 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR72 S29 S30 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR73 S30 S31 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
 * 7.75 units above tap 31
-XR74 S31 HIGH1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR75 HIGH1 HIGH2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR76 HIGH2 HIGH3 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR77 HIGH3 HIGH4 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR78 HIGH4 HIGH5 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR79 HIGH5 HIGH6 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR80 HIGH6 HIGH7 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ unit, 4.9 kohm at tt
-XR81 HIGH7 VBAT_CTL VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: one unit
-XR82 HIGH7 HIGHQ_1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: in parallel with three
-XR83 HIGHQ_1 HIGHQ_2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: in parallel with three
-XR84 HIGHQ_2 VBAT_CTL VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ three quarters of a unit: in parallel with three
-XR_DUMMY_HIGH VBAT_CTL VBAT_CTL VSS sky130_fd_pr__res_high_po w=0.35 l=3.95 $ layout dummy
+XR74 S31 HIGH1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR75 HIGH1 HIGH2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR76 HIGH2 HIGH3 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR77 HIGH3 HIGH4 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR78 HIGH4 HIGH5 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR79 HIGH5 HIGH6 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR80 HIGH6 HIGH7 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ unit, 4.9 kohm at tt
+XR81 HIGH7 VBAT_CTL VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: one unit
+XR82 HIGH7 HIGHQ_1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: in parallel with three
+XR83 HIGHQ_1 HIGHQ_2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: in parallel with three
+XR84 HIGHQ_2 VBAT_CTL VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ three quarters of a unit: in parallel with three
+XR_DUMMY_HIGH VBAT_CTL VBAT_CTL VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.28 $ layout dummy
 
 * TAP TREE
 * CODE0

@@ -11,7 +11,7 @@ def step(time, at, low, high):
     return np.where(time >= at, high, low)
 
 
-def topup_table(vc_final=3.45, code_after=17, decision=False):
+def topup_table(vc_final=3.45, code_after=17, decision=False, residual=3e-3):
     time = np.linspace(0, 3e-6, 30001)
     table = {name: np.zeros_like(time) for name in bench.VECTORS}
     table["time"] = time
@@ -28,6 +28,9 @@ def topup_table(vc_final=3.45, code_after=17, decision=False):
     table["i_bat"] = np.where(charging, 1e-3, 0.0)
     table["i_cvar"] = np.where(charging, 0.5e-3, 0.0)
     table["i_lx"] = np.where(charging, 14e-3, 0.0)
+    # SN runs from 1.3 to 1.45 us, and the current has fallen to the residual when it opens
+    table["sn_gate"] = step(time, 1.3e-6, 0, VDD) - step(time, 1.45e-6, 0, VDD)
+    table["i_lx"][(time >= 1.4e-6) & (time < 1.5e-6)] = residual
     for bit in range(5):
         before = (16 >> bit) & 1
         after = (code_after >> bit) & 1
@@ -47,6 +50,21 @@ def test_topup_figures_known_answer():
     assert figures["decision"] is False
     assert figures["code_after"] == 17
     assert figures["peak_il_ma"] == pytest.approx(14.0)
+    assert figures["lx_at_sn_off_ma"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_topup_figures_reversed_residual_keeps_its_sign():
+    corner = bench.Corner(VDD, VLOGIC)
+    figures = bench.topup_figures(topup_table(residual=-0.5e-3), corner, 16)
+    assert figures["lx_at_sn_off_ma"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_topup_figures_without_sn_pulse_fails():
+    corner = bench.Corner(VDD, VLOGIC)
+    table = topup_table()
+    table["sn_gate"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        bench.topup_figures(table, corner, 16)
 
 
 def test_topup_figures_sign_of_error_and_decision():

@@ -31,6 +31,20 @@ def test_tc_factor_lowers_the_cold_current_and_raises_the_hot():
     assert crossings.tc_factor(27) == pytest.approx(1.0)
 
 
+def test_on_time_margin_adds_the_slower_delay_and_shortens_the_hot_limit():
+    longest, limit = crossings.on_time_margin(108.5, 5.0, 7.0, 189.3, 70)
+    assert longest == pytest.approx(110.5)
+    assert limit == pytest.approx(189.3 * 0.8925)
+    cold_longest, cold_limit = crossings.on_time_margin(108.5, 7.0, 5.0, 189.3, 0)
+    assert cold_longest == pytest.approx(106.5)
+    assert cold_limit == pytest.approx(189.3 * 1.0675)
+
+
+def test_on_time_margin_rejects_a_missing_figure():
+    with pytest.raises(crossings.CrossingError):
+        crossings.on_time_margin(108.5, 0.0, 7.0, 189.3, 70)
+
+
 # SIGNOFF OUTPUT
 
 def test_read_values(tmp_path):

@@ -20,6 +20,7 @@ CONFIG = "crossings/crossings.toml"
 REFERENCES = ["tt", "ss", "ff"]
 CROSSINGS = ["ss_4v1", "ff_3v2", "ss_low_rc_cold", "ss_low_rc_hot", "ff_high_rc_hot", "ff_high_rc_cold"]
 TOPUP_CROSSINGS = ["ss_4v1", "ff_3v2", "ss_low_rc_hot", "ff_high_rc_cold"]
+ON_TIME_CORNER = "ss_hot"     # longest energize against SP's on-time limit
 
 # BIAS SPREAD
 # ngspice drops the temperature coefficient of res_xhigh_po. Restoring it scales every
@@ -233,6 +234,32 @@ def run_topup(out, spec, pool):
         job.result()
 
 
+def run_on_time(out, spec, pool):
+    """The on-time bench at ss hot, with energize stand-ins at the simulated bias and at HAND_LOW of typical."""
+    typical = out / "energize" / "typical"
+    if not (typical / "spec").exists():
+        signoff_sim("energize", "tt", typical, [f"feed_l={TYPICAL_FEED_L}"])
+    typical_ua = read_printed(run_logs(typical, "energize")[0], ["bias_ua"])["bias_ua"]
+    signoff_sim("bias", ON_TIME_CORNER, out / "bias" / ON_TIME_CORNER)
+    signoff_sim("bias", "tt", out / "bias" / "tt")
+    bias = bias_figures(out)
+    simulated = typical_ua * bias[ON_TIME_CORNER]["nfast_ua"] / bias["tt"]["nfast_ua"]
+    # the bench simulates the extracted comparator, as the sign-off does
+    jobs = [pool.submit(signoff_sim_extracted, "on_time", ON_TIME_CORNER, out / "on_time" / ON_TIME_CORNER),
+            pool.submit(standin_run, out / "energize" / "on_time_simulated", ON_TIME_CORNER, simulated, typical_ua),
+            pool.submit(standin_run, out / "energize" / "on_time_low", ON_TIME_CORNER, HAND_LOW * typical_ua,
+                        typical_ua)]
+    for job in jobs:
+        job.result()
+
+
+def signoff_sim_extracted(bench, corner, out):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    with open(f"{out}.log", "w") as stream:
+        return subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
+
+
 def record_tree(out):
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout
     status = subprocess.run(["git", "status", "--short"], cwd=ROOT, capture_output=True, text=True).stdout
@@ -396,13 +423,41 @@ def topup_table(out, spec, rows):
     return list_table("Whole-macro top-up search", header, lines)
 
 
+def on_time_margin(energize_ns, delay_simulated_ns, delay_low_ns, limit_ns, temp):
+    """Longest energize time at the low bias, and SP's limit with the resistor's coefficient restored."""
+    if min(energize_ns, delay_simulated_ns, delay_low_ns, limit_ns) <= 0:
+        raise CrossingError("on-time figures must be positive")
+    # the comparator's extra delay at the low bias lengthens the energize phase by the same time
+    longest = energize_ns + delay_low_ns - delay_simulated_ns
+    # the limit's RC timer runs on res_xhigh_po, whose resistance falls with temperature
+    return longest, limit_ns * (1 + RESISTOR_TC * (temp - NOMINAL_TEMP))
+
+
+def on_time_table(out, spec, rows):
+    corner = spec[ON_TIME_CORNER]
+    printed = read_printed(run_logs(out / "on_time" / ON_TIME_CORNER, "on_time", "command.log")[0],
+                           ["energize_ns", "sp_limit_ns", "energize_peak_il_ma"])
+    delays = [energize_figures(last_step(out / "energize" / kind, ON_TIME_CORNER), rows)
+              for kind in ("on_time_simulated", "on_time_low")]
+    longest, limit = on_time_margin(printed["energize_ns"], delays[0]["delay_ns"], delays[1]["delay_ns"],
+                                    printed["sp_limit_ns"], corner["temp"])
+    lines = [[ON_TIME_CORNER, f"{printed['energize_ns']:.1f} / {longest:.1f}",
+              f"{delays[0]['bias_ua']:.2f} / {delays[1]['bias_ua']:.2f}",
+              f"{printed['sp_limit_ns']:.1f} / {limit:.1f}", f"{limit / longest:.2f}",
+              "pass" if limit > longest else "FAIL"]]
+    header = ["Corner", "Energize time, simulated / at 0.74 of typical bias (ns)",
+              "Stand-in bias, simulated / 0.74 of typical (uA)", "SP limit, simulated / restored (ns)",
+              "Margin", "Verdict"]
+    return list_table("SP on-time at code 31 and CVAR(max) 450 pF", header, lines)
+
+
 # MAIN
 
 def main():
     parser = argparse.ArgumentParser(description="corner crossings through signoff")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--steps", default="bias,energize,topup,table")
+    parser.add_argument("--steps", default="bias,energize,topup,on_time,table")
     args = parser.parse_args()
     steps = args.steps.split(",")
     spec, rows = load_config(CONFIG)
@@ -418,10 +473,12 @@ def main():
             run_energize(args.out, corners, spec, pool)
         if "topup" in steps:
             run_topup(args.out, spec, pool)
+        if "on_time" in steps:
+            run_on_time(args.out, spec, pool)
 
     if "table" in steps:
         text = "\n".join([bias_table(args.out, rows, spec, corners), energize_table(args.out, rows, spec, corners),
-                          topup_table(args.out, spec, rows)])
+                          topup_table(args.out, spec, rows), on_time_table(args.out, spec, rows)])
         (args.out / "crossings.rst").write_text(text)
         print(text)
 
