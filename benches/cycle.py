@@ -37,6 +37,11 @@ def main():
     for name in ("harvest_pct", "net_gain_nj", "control_current_na", "topup_nj", "returned_nj"):
         print(f"first_cycle_{name} = {empty[name]:.4f}")
     print(f"loaded_code = {load}")
+    # the first decision after the warm start is ignored, the second is counted with a step of 1
+    second_code = bench.code_from_pins(table, tops[1], corner.vlogic)
+    third_code = bench.code_from_pins(table, tops[2], corner.vlogic)
+    print(f"second_topup_code_step = {second_code - load}")
+    print(f"warm_code_step = {abs(third_code - second_code)}")
     print(f"vc_final_v = {measured['vc_final']:.4f}")
     print(f"vc_final_error_mv = {1e3 * (measured['vc_final'] - measured['vbat']):.2f}")
     for name in ("topup_nj", "returned_nj", "control_nj"):

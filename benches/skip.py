@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Skip bench: a top-up skipped from a remnant above the tap, a full swing, then a normal top-up."""
+"""Skip bench: a counted top-up, a weak swing, the skipped top-up, a full swing, then a normal top-up."""
 
 import os
 import sys
@@ -13,11 +13,11 @@ import harvester_bench as bench  # noqa: E402
 import measure  # noqa: E402
 
 LOADED_CODE = 15            # lower code of the settled pair at tt
-WEAK_CMIN = 300e-12         # CVAR(min) of the weak swing that left the remnant
-REMNANT_LEAD = 20e-6        # remnant put on CVAR this long before the first top, CVAR within 0.5% of its maximum
+WEAK_CMIN = 300e-12         # CVAR(min) of the weak swing that leaves a remnant above the tap
 SKIPPED_IL = 1e-3           # inductor current that shows SP or SN ran
 RUN_TAIL = 0.8e-6           # after the last top, SH is closed by then
 PACE_LENGTH = 0.7e-6        # SH closes 0.36 us after a skipped top and 0.48 us after a normal one at tt
+DEPTH_CHANGE = (2e-6, 4e-6)  # after the skipped top, where CVAR is within 0.03% of its maximum
 
 
 def peak(time, signal, t0, t1):
@@ -79,23 +79,38 @@ def main():
     corner = bench.Corner.from_environment()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    tops = [bench.CYCLE_START, bench.CYCLE_START + bench.PERIOD]
-    mins = [bench.CYCLE_START + bench.PERIOD / 2]
-    remnant = corner.vdd * (WEAK_CMIN + bench.CP)
-    text = bench.deck(corner, LOADED_CODE, tops, mins, tops[1] + RUN_TAIL, remnant, 1.3e3, tops[0], "DATA_FILE",
-                      remnant_start=tops[0] - REMNANT_LEAD, pace_length=PACE_LENGTH)
+    # A counted top-up, a weak swing that leaves the remnant above the tap, the
+    # skipped top-up, a full swing, and the top-up after it. The first top-up
+    # sets the controller going, so that a lost SKIP would step the code.
+    first = bench.TOPUP_START
+    tops = [first + k * bench.PERIOD for k in range(3)]
+    mins = [first + (k + 0.5) * bench.PERIOD for k in range(2)]
+    weak = (bench.CMAX - WEAK_CMIN) / (bench.CMAX - bench.CMIN)
+    depth = [(0, weak), (tops[1] + DEPTH_CHANGE[0], weak), (tops[1] + DEPTH_CHANGE[1], 1.0)]
+    remnant = corner.vdd * (bench.CMIN + bench.CP)
+    text = bench.deck(corner, LOADED_CODE, tops, mins, tops[2] + RUN_TAIL, remnant, 1.3e3, first, "DATA_FILE",
+                      pace_length=PACE_LENGTH, depth=depth)
     table, cpu_run = bench.simulate(text, workdir, f"skip_code{LOADED_CODE}")
 
-    figures = skip_figures(table, corner, tops, mins[0], LOADED_CODE)
-    topup = bench.topup_figures(window(table, tops[1] - 10e-9), corner, LOADED_CODE)
+    counted = bench.topup_figures(window(table, tops[0] - 10e-9), corner, LOADED_CODE)
+    code_before = counted["code_after"]
+    figures = skip_figures(table, corner, tops[1:], mins[1], code_before)
+    t_third = measure.crossing(table["time"], table["wake"], corner.vdd / 2, "rise", after=tops[2])
+    third_code = bench.code_from_pins(table, t_third, corner.vlogic)
+    topup = bench.topup_figures(window(table, tops[2] - 10e-9), corner, third_code)
 
     print(f"loaded_code = {LOADED_CODE}")
+    print(f"first_code_after = {code_before}")
+    print(f"first_vc_final_error_mv = {counted['error_mv']:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"code_step_at_skip = {figures['code_after_skip'] - code_before}")
+    print(f"topup_code = {third_code}")
     print(f"topup_vc_start_v = {topup['vc_start']:.4f}")
     print(f"topup_vc_final_error_mv = {topup['error_mv']:.2f}")
     print(f"topup_efficiency_pct = {topup['efficiency_pct']:.2f}")
     print(f"topup_code_after = {topup['code_after']}")
+    print(f"code_step_after_topup = {abs(topup['code_after'] - third_code)}")
     print(f"cpu_run_s = {cpu_run:.0f}")
     print(f"cpu_s = {time.process_time() - start + cpu_run:.0f}")
 
