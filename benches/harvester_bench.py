@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.3e3          # vibration period
 CMAX, CMIN = 391.4e-12, 100e-12
 CP = 4e-12                  # pad and macro capacitance on VC
-TOPUP_START = 210e-6        # after the bias start-up limit of 200 us
-TOPUP_END = 215e-6
+RESET_OPEN = 20e-6          # the reset switch opens at CVAR(min), half a period before the top-up
+TOPUP_START = RESET_OPEN + PERIOD / 2
+TOPUP_END = TOPUP_START + 5e-6
 CYCLE_START = 220e-6        # first CVAR maximum of a cycle run
 PACE_STEP = 2e-9            # PWL corner spacing while a top-up runs
 PACE_LENGTH = 1.2e-6
@@ -26,7 +27,6 @@ IDLE_STEP = 1e-6            # longest time step elsewhere; 100 ns gave the same 
 TAP_SETTLED = 140e-9        # after WAKE, the slowest tap settling (ss, code 0)
 RESET_RELEASE = 15e-6
 REMNANT_START = 11e-6       # after the 10 us VBAT ramp
-RESET_OPEN = 20e-6          # the reset switch opens at CVAR(min), which rises to CVAR(max) at TOPUP_START
 # A code change while the string is idle kicks its nodes up to about 0.6 V past
 # VBAT_CTL for some 20 ns, until the tree's drain junctions clamp them, with
 # either poly resistor. The kit model's false solution lies at tens to hundreds
@@ -51,6 +51,7 @@ VECTORS = {
     "decision": "v(xdut.decision_h)",
     "ready": "v(xdut.ready_h)",
     "skip": "v(xdut.skip_h)",
+    "vc_low": "v(xdut.vc_low_h)",
     "bias_ready": "v(xdut.bias_ready_h)",
     "tap": "v(xdut.xenergize.tap)",
     "sn_gate": "v(xdut.xpower.sn_gate)",
@@ -358,13 +359,9 @@ def topup_figures(table, corner, loaded_code):
 
 
 def topup_run(corner, code, workdir):
-    """One top-up at code, warm-started, from a reset at CVAR(min) after the VBAT ramp.
-
-    CVAR runs one half swing from its minimum at RESET_OPEN to its maximum at
-    the top-up, faster than the vibration, which only the leakage would notice.
-    """
-    freq = 1 / (2 * (TOPUP_START - RESET_OPEN))
-    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, 0.0, freq, TOPUP_START, "DATA_FILE",
+    """One top-up at code, warm-started, from a reset at CVAR(min) half a vibration period earlier,
+    so that SN's leakage drains VC for as long as in a real cycle."""
+    text = deck(corner, code, [TOPUP_START], [], TOPUP_END, 0.0, 1 / PERIOD, TOPUP_START, "DATA_FILE",
                 stop_after=STOP_AFTER, reset_open=RESET_OPEN)
     table, cpu = simulate(text, workdir, f"topup_code{code}")
     figures = topup_figures(table, corner, code)

@@ -8,24 +8,25 @@ Xenergize VBAT_CTL VSS VC CODE4_H CODE3_H CODE2_H CODE1_H CODE0_H EN_ENERGIZE NF
 Xzero VBAT_CTL VSS SW EN_ZERO NFAST PFAST ZERO zero_current_comparator
 Xlatch VBAT_CTL VSS VC VBAT STROBE DECISION_H READY_H strobed_latch
 Xpower VBAT VBAT_CTL VSS SW VC WAKE_H HARVEST_H TRIP ZERO NBIAS PBIAS BIAS_READY_H
-+ EN_ENERGIZE EN_ZERO STROBE SKIP_H power_stage
++ EN_ENERGIZE EN_ZERO STROBE SKIP_H VC_LOW_H power_stage
 
 * SHIFTERS DOWN
 Xdown_ready VLOGIC VSS READY_H READY_L level_down
 Xdown_decision VLOGIC VSS DECISION_H DECISION_L level_down
 Xdown_skip VLOGIC VSS SKIP_H SKIP_L level_down
 Xdown_bias VLOGIC VSS BIAS_READY_H BIAS_READY_L level_down
+Xdown_vc_low VLOGIC VSS VC_LOW_H VC_LOW_L level_down
 
 * CONTROLLER
 * The controller runs in Icarus through d_cosim. Its inputs are sampled by
 * bridges at half of VLOGIC and its outputs leave through standard-cell
 * buffers at transistor level. The bench defines the model controller_cosim.
 Ain_bridge [RST_N TRIG_TOP TRIG_MIN READY_L DECISION_L SKIP_L BIAS_READY_L CODE_LOAD
-+ CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 VSS]
++ CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 VC_LOW_L]
 + [d_rst_n d_trig_top d_trig_min d_ready d_decision d_skip d_bias_ready d_code_load
-+ d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_spare] logic_in
++ d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_vc_low] logic_in
 Acontroller [d_rst_n d_trig_top d_trig_min d_ready d_decision d_skip d_bias_ready d_code_load
-+ d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_spare]
++ d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_vc_low]
 + [d_wake d_harvest d_code4 d_code3 d_code2 d_code1 d_code0] controller_cosim
 Aout_bridge [d_wake d_harvest d_code4 d_code3 d_code2 d_code1 d_code0]
 + [WAKE_D HARVEST_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D] logic_out
@@ -69,4 +70,5 @@ Cw_nfast NFAST VSS 20f $ wire estimate
 Cw_pfast PFAST VSS 20f $ wire estimate
 Cw_ready READY_L VSS 10f $ wire estimate
 Cw_decision DECISION_L VSS 10f $ wire estimate
+Cw_vc_low VC_LOW_L VSS 10f $ wire estimate
 .ends harvester

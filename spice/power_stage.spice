@@ -1,4 +1,4 @@
-.subckt power_stage VBAT VBAT_CTL VSS SW VC WAKE HARVEST TRIP ZERO NBIAS PBIAS BIAS_READY EN_ENERGIZE EN_ZERO STROBE SKIP
+.subckt power_stage VBAT VBAT_CTL VSS SW VC WAKE HARVEST TRIP ZERO NBIAS PBIAS BIAS_READY EN_ENERGIZE EN_ZERO STROBE SKIP VC_LOW
 
 * POWER SWITCHES
 * SP is split in two because the model bins stop below W = 1200.
@@ -138,6 +138,60 @@ XENLBP2 energize_b energize enlb_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L
 XENLBN1 energize_b energize_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XENLBN2 energize_b energize VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 
+* VC-LOW GUARD
+* A PMOS StrongARM compares VC with 0.15 VBAT when the wake delay ends, as
+* SKIP is decided. The string runs from WAKE until the latch has decided, so
+* it draws nothing for the rest of the wake.
+XGDS guard_top guard_ref_on_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 10 kohm against the string
+XRGT guard_top guard_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=272 $ string of about 2.2 Mohm at tt, 1.6 uA for the wake delay only
+XRGB guard_ref VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=48 $ 48 of 320 um puts the threshold at 0.15 VBAT
+XCGR guard_ref VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF holds the kickback near 35 mV, settles in 30 ns
+* VC reaches the latch through a copy of the string's source resistance and
+* capacitance, so that both inputs take the same kickback. Without it guard_ref
+* alone was kicked by 150 mV and the threshold rose to about 0.16 VBAT.
+XRGV VC guard_vc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.8 $ 272 || 48 um, as the string seen from guard_ref
+XCGV guard_vc VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ twin of XCGR, about 100 fF on VC behind 0.3 Mohm
+
+* string enable
+XGRP1 guard_ref_on_n wake_on VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGRP2 guard_ref_on_n below_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGRP3 guard_ref_on_n above_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGRN1 guard_ref_on_n wake_on grn_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+XGRN2 grn_1 below_n grn_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+XGRN3 grn_2 above_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+
+* latch
+XGCKP guard_clock_n awake VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow edge, so the tail turns on gently
+XGCKN guard_clock_n awake VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow edge, so the tail turns on gently
+XGT guard_tail guard_clock_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few uA, a decision in about 3 ns that a 0.2 ns step resolves
+XGIP guard_dp guard_vc guard_tail VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2, offset far inside the 0.05 VBAT margin
+XGIN guard_dn guard_ref guard_tail VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XGIP
+XGPP guard_below guard_above guard_dp VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+XGPN guard_above guard_below guard_dn VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XGPP
+XGNP guard_below guard_above VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the losing side low
+XGNN guard_above guard_below VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of XGNP
+XGR1 guard_below guard_clock_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset, not timed
+XGR2 guard_above guard_clock_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset, not timed
+XGR3 guard_dp guard_clock_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the input nodes' memory
+XGR4 guard_dn guard_clock_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of XGR3
+XGBP below_n guard_below VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGBN below_n guard_below VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XGAP above_n guard_above VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGAN above_n guard_above VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+
+* hold
+* VC_LOW is held like SKIP, until the wake delay of the next wake starts.
+XGHAP1 guard_hold below_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGHAP2 guard_hold guard_hold_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGHAN1 guard_hold below_n gha_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XGHAN2 gha_1 guard_hold_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XGHBP1 guard_hold_b guard_hold VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGHBP2 guard_hold_b skip_clear_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGHBP3 guard_hold_b BIAS_READY VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGHBN1 guard_hold_b guard_hold ghb_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+XGHBN2 ghb_1 skip_clear_n ghb_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+XGHBN3 ghb_2 BIAS_READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
+
 * ENERGIZE
 XSPCP1 sp_on_n energize VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XSPCP2 sp_on_n energize_done_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
@@ -147,10 +201,12 @@ XSPCN2 spc_1 energize_done_b spc_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8
 XSPCN3 spc_2 sn_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.26 L=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stack of 3
 XSPCIP sp_on sp_on_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XSPCIN sp_on sp_on_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
-XEDAP1 eda_1 TRIP VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
-XEDAP2 energize_end_n sp_limit eda_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
+XEDAP1 eda_1 TRIP VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 3, narrow to keep the load on TRIP
+XEDAP2 eda_2 sp_limit eda_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 3, the pull-up is not timed
+XEDAP3 energize_end_n guard_limit eda_2 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 3, the pull-up is not timed
 XEDAN1 energize_end_n TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XEDAN2 energize_end_n sp_limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XEDAN3 energize_end_n guard_limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 XEDSP1 eds_1 energize_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
 XEDSP2 energize_done_set energize_end_n eds_1 VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ stack of 2
 XEDSN1 energize_done_set energize_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
@@ -172,6 +228,25 @@ XMSPLDETP sp_limit_n sp_limit_rc VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 
 XMSPLDETN sp_limit_n sp_limit_rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow input, long L keeps crowbar under 2 uA
 XSPLIP sp_limit sp_limit_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
 XSPLIN sp_limit sp_limit_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
+
+* GUARD ON-TIME LIMIT
+* After a VC-low decision SP runs at most 45 ns at ff and 82 ns at ss, so that
+* from an empty CVAR VC stays under 5.5 V at any code up to VBAT = 4.1 V, with
+* room for the resistor's temperature coefficient, which ngspice drops. The tap
+* still ends energize where it is reached first.
+XGLP1 guard_drive_n sp_on VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGLP2 guard_drive_n guard_hold VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGLN1 guard_drive_n sp_on gln_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XGLN2 gln_1 guard_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of 2
+XGLIP guard_drive guard_drive_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XGLIN guard_drive guard_drive_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XRGL guard_drive guard_limit_rc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=180 $ the SP limit timer at 0.4 of its length
+XCGL guard_limit_rc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, as the SP limit
+XMGLRST guard_limit_rc guard_drive_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast reset
+XMGLDETP guard_limit_n guard_limit_rc VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow input, long L keeps crowbar under 2 uA
+XMGLDETN guard_limit_n guard_limit_rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow input, long L keeps crowbar under 2 uA
+XGLDIP guard_limit guard_limit_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
+XGLDIN guard_limit guard_limit_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar on the slow edge
 
 * DE-ENERGIZE
 XSNCP1 sn_on_n energize_done VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
@@ -312,5 +387,7 @@ XSTOP STROBE strobe_n VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 a
 XSTON STROBE strobe_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the latch clock
 XSKOP SKIP skip_hold_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
 XSKON SKIP skip_hold_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
+XVLOP VC_LOW guard_hold_b VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic
+XVLON VC_LOW guard_hold_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 
 .ends
