@@ -15,6 +15,7 @@ import measure  # noqa: E402
 from model import circuit, loop, parameters, topup  # noqa: E402
 
 CYCLES = 40
+NEIGHBOURS = 2              # codes either side of the settled pair with their own net gain line
 
 
 def main():
@@ -27,9 +28,10 @@ def main():
         print(f"# {text}", flush=True)
 
     # PARAMETERS
-    p, stage, cpu_blocks = parameters.from_runs(corner, workdir, log)
-    (workdir / "parameters.json").write_text(json.dumps({"parameters": p.as_dict(), "power_stage": stage},
-                                                        indent=1))
+    p, runs, cpu_blocks = parameters.from_runs(corner, workdir, log)
+    (workdir / "parameters.json").write_text(json.dumps({"parameters": p.as_dict(), **runs}, indent=1))
+    log(f"energize offset {1e3 * p.energize_offset_low:.2f} mV at code {p.offset_code_low}, "
+        f"{1e3 * p.energize_offset_high:.2f} mV at code {p.offset_code_high}")
 
     # LOOP FROM MID-CODE
     record = loop.run(p, CYCLES)
@@ -39,17 +41,18 @@ def main():
     if pair is None or settle is None:
         raise measure.MeasureError(f"the loop did not settle in {CYCLES} cycles: {record.codes}")
     settled = record.cycles[-loop.SETTLE_WINDOW:]
+    for code in range(max(pair[0] - NEIGHBOURS, 0), min(pair[1] + NEIGHBOURS, loop.CODE_MAX) + 1):
+        log(f"net gain at code {code}: {1e9 * loop.net_at_code(p, code):.4f} nJ")
 
     # AGREEMENT
-    # The transistor top-up runs at the upper code of the settled pair, from
-    # the remnant charge that the topup bench puts on CVAR.
+    # The transistor top-up runs at the upper code of the settled pair, and
+    # the model starts from the VC that the transistors have at wake.
     code = pair[1]
-    v_start = corner.vdd * (bench.CMIN + bench.CP) / (circuit.CVAR_MAX + circuit.C_VC + p.c_sw)
-    predicted = topup.topup(p, code, v_start)
     transistors = bench.topup_run(corner, code, workdir)
+    predicted = topup.topup(p, code, transistors["vc_start"])
     log(f"code {code}: model {predicted.vc_final:.4f} V, transistors {transistors['vc_final']:.4f} V, "
-        f"VC at wake {v_start:.4f} V in the model and {transistors['vc_start']:.4f} V in the transistors, "
-        f"cpu {transistors['cpu_s']:.0f} s")
+        f"from VC {transistors['vc_start']:.4f} V at wake, cpu {transistors['cpu_s']:.0f} s")
+    log(f"remnant of the loop {settled[-1].v_start:.4f} V")
 
     # FIGURES
     delivered = sum(c.delivered for c in settled)
@@ -63,6 +66,14 @@ def main():
     print(f"efficiency_pct = {100 * delivered / drawn:.2f}")
     print(f"harvest_pct = {100 * returned / ideal:.2f}")
     print(f"control_current_na = {1e9 * loop.control_energy(p) / corner.vdd / circuit.PERIOD:.2f}")
+    print(f"leakage_closed_na = {1e9 * p.leakage_closed:.3f}")
+    print(f"leakage_open_na = {1e9 * p.leakage_open:.3f}")
+    print(f"vc_drain_open_na = {1e9 * p.drain_open:.3f}")
+    print(f"leakage_pj = {1e12 * loop.leakage_energy(p):.2f}")
+    print(f"vc_node_pf = {1e12 * p.c_vc:.3f}")
+    print(f"sw_node_pf = {1e12 * p.c_sw_reset:.3f}")
+    print(f"remnant_v = {settled[-1].v_start:.4f}")
+    print(f"latch_memory_mv = {1e3 * p.latch_memory:.2f}")
     print(f"agreement_code = {code}")
     print(f"vc_final_model_v = {predicted.vc_final:.4f}")
     print(f"vc_final_transistor_v = {transistors['vc_final']:.4f}")

@@ -7,18 +7,27 @@ from pathlib import Path
 
 import measure
 from harvester_bench import Corner
+from model import circuit
 
 ROOT = Path(__file__).resolve().parent.parent
 VIBRATION = 1.3e3               # Hz, lower edge of every noise band
 NOISE_TOP = 10e9                # Hz, far above the energize comparator's poles
-ENERGIZE_CODE = 14              # offset and noise code, next to the settled pair at tt
+# The loop settles only after the block runs, so the offset is measured at two
+# codes either side of every settled pair seen so far and interpolated in code.
+OFFSET_CODES = (8, 24)
+NOISE_CODE = 16                 # supply and noise, where the loop starts
 ZERO_SLOPE = 1e6                # V/s, SW at about 3 ohm with iL falling at VC/L
 ZERO_MAX_STEP = 0.2e-9          # delay within 10 ps of a 20 ps cap
 LATCH_OVERDRIVE = 10e-3
-LATCH_SPAN = 10e-3              # VC - VBAT staircases run between -span and +span
-LATCH_STEP = 0.5e-3
+LATCH_SPAN = 15e-3              # VC - VBAT staircases run between -span and +span
+LATCH_STEP = 1e-3
 STROBE_PERIOD = 40e-9           # overdrive strobes, high for the first half
-STAIR_PERIOD = 20e-9            # staircase strobes
+# The latch's memory of its last decision grows with the reset time before the
+# next strobe (12.5 mV at ff with 20 ns, 19 mV from 20 us to 200 us), so every
+# staircase strobe follows a reset as long as the loop's.
+STAIR_PERIOD = 20e-6
+STAIR_WIDTH = 50e-9             # about the power stage's strobe
+LATCH_MAX_STEP = 1e-6           # the flips and the delay matched those with a 1 ns cap
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NOISE_LINE = re.compile(r"^((onoise|inoise)_total(?:[._]\S+)?)\s*=\s*(\S+)\s*$")
@@ -218,6 +227,28 @@ def energize_comparator(corner, workdir):
     ramp = 20e3                 # V/s on VC, 0.2 mV of delay error against a DC sweep at tt
     span = 40e-3
     ramp_end = 0.1e-6 + 2 * span / ramp
+    low, high = OFFSET_CODES
+    weight = (NOISE_CODE - low) / (high - low)
+
+    # OFFSET
+    offsets = []
+    for code, side in zip(OFFSET_CODES, ("low", "high")):
+        offsets.append(f"""
+* OFFSET AT CODE {code}
+{set_code(code)}
+op
+let tap = v(xdut.tap)
+set tap = $&tap
+let ramp_start = $tap - {span}
+let ramp_stop = $tap + {span}
+alter @vvc[pwl] = [ 0 $&ramp_start 100n $&ramp_start {ramp_end:.6g} $&ramp_stop ]
+tran 1n {ramp_end:.6g} 0 10n
+meas tran vc_trip_{side} find v(vc) when v(trip)={half} rise=1
+meas tran tap_trip_{side} find v(xdut.tap) when v(trip)={half} rise=1
+let offset_{side}_v = vc_trip_{side} - tap_trip_{side}
+echo offset_{side}_v = $&offset_{side}_v
+set offset_{side} = $&offset_{side}_v""")
+    offsets = "\n".join(offsets)
     text = f"""{header("energize comparator block run")}
 {rails(corner)}{DRIVER}{bias_cell(corner)}
 * ZERO-CURRENT COMPARATOR
@@ -261,7 +292,8 @@ echo tap_low_v = $&tap_low_v
 op
 let tap_high_v = v(xdut.tap)
 echo tap_high_v = $&tap_high_v
-{set_code(ENERGIZE_CODE)}
+{offsets}
+{set_code(NOISE_CODE)}
 op
 let tap = v(xdut.tap)
 set tap = $&tap
@@ -279,16 +311,6 @@ op
 let supply_a = ($supply_below + i(vi_dut))/2
 echo supply_a = $&supply_a
 
-* OFFSET
-let ramp_start = $tap - {span}
-let ramp_stop = $tap + {span}
-alter @vvc[pwl] = [ 0 $&ramp_start 100n $&ramp_start {ramp_end:.6g} $&ramp_stop ]
-tran 1n {ramp_end:.6g} 0 10n
-meas tran vc_trip find v(vc) when v(trip)={half} rise=1
-meas tran tap_trip find v(xdut.tap) when v(trip)={half} rise=1
-let offset_v = vc_trip - tap_trip
-echo offset_v = $&offset_v
-
 * NOISE
 * VC sits at the trip point and the output is taken at Y, the first node
 * after the pair that is still linear there. The output noise is integrated
@@ -296,6 +318,7 @@ echo offset_v = $&offset_v
 * code loop absorbs, to well above the comparator's poles, so the band is set
 * by the comparator's own response. Referred through the low-frequency gain,
 * this is an estimate of the noise that the comparator adds to its trip point.
+let vc_trip = $tap + {1 - weight:.6g} * $offset_low + {weight:.6g} * $offset_high
 alter vvc dc=$&vc_trip
 op
 let noise_y_v = v(xdut.y)
@@ -309,14 +332,15 @@ print all
 .endc
 .end
 """
-    names = ["bias_ready_v", "tap_low_v", "tap_high_v", "supply_a", "offset_v", "noise_y_v", "noise_gain"]
+    names = ["bias_ready_v", "tap_low_v", "tap_high_v", "supply_a", "offset_low_v", "offset_high_v",
+             "noise_y_v", "noise_gain"]
     figures, output = simulate(text, workdir, "block_energize", names)
     check_bias(figures, corner, "block_energize")
     if not 0.1 * vdd < figures["noise_y_v"] < 0.9 * vdd:
         raise measure.MeasureError(f"block_energize: Y at {figures['noise_y_v']:.3f} V at the trip point, "
                                    "outside its linear range")
     figures["noise_v"] = input_noise(output, figures["noise_gain"])
-    return keep(figures, ["tap_low_v", "tap_high_v", "offset_v", "noise_v", "supply_a"])
+    return keep(figures, ["tap_low_v", "tap_high_v", "offset_low_v", "offset_high_v", "noise_v", "supply_a"])
 
 
 # ZERO-CURRENT COMPARATOR
@@ -409,26 +433,28 @@ def latch_offset(up_levels, up_decisions, down_levels, down_decisions):
     """Offset and memory of the latch from an upward and a downward staircase.
 
     The upward staircase flips DECISION after a low decision and the downward one after a high
-    decision. The offset is the mean of the two flip points, and the memory is half their spread
-    (positive when the latch leans away from its previous decision).
+    decision. The offset is the mean of the two flip points, and the memory is the flip point
+    after a high decision less the one after a low decision (positive when the latch leans away
+    from its previous decision).
     """
     after_low = flip_point(up_levels, up_decisions, False)
     after_high = flip_point(down_levels, down_decisions, True)
-    return (after_low + after_high) / 2, (after_high - after_low) / 2
+    return (after_low + after_high) / 2, after_high - after_low
 
 
 def strobe_schedule():
-    """Strobe times and VC - VBAT levels: three decisions at the overdrive, then the two staircases."""
+    """Strobe times, VC - VBAT levels, periods and widths: three decisions at the overdrive, then
+    the two staircases."""
     steps = round(2 * LATCH_SPAN / LATCH_STEP)
     up = [-LATCH_SPAN + k * LATCH_STEP for k in range(steps + 1)]
     schedule = []
     t = 20e-9
     for level in [-LATCH_OVERDRIVE, LATCH_OVERDRIVE, -LATCH_OVERDRIVE]:
-        schedule.append((t, level, STROBE_PERIOD))
+        schedule.append((t, level, STROBE_PERIOD, STROBE_PERIOD / 2))
         t += STROBE_PERIOD
     for level in up + up[::-1]:
-        schedule.append((t, level, STAIR_PERIOD))
         t += STAIR_PERIOD
+        schedule.append((t, level, STAIR_PERIOD, STAIR_WIDTH))
     return schedule, len(up)
 
 
@@ -436,16 +462,16 @@ def strobed_latch(corner, workdir):
     vdd = corner.vdd
     half = vdd / 2
     schedule, count = strobe_schedule()
-    end = schedule[-1][0] + schedule[-1][2]
+    end = schedule[-1][0] + schedule[-1][3] + 20e-9
 
     # VC moves in the reset phase, a quarter period before the next strobe
     vc_points = [(0, vdd + schedule[0][1])]
-    for (_, previous, _), (t, level, period) in zip(schedule, schedule[1:]):
+    for (_, previous, _, _), (t, level, period, _) in zip(schedule, schedule[1:]):
         vc_points += [(t - period / 4, vdd + previous), (t - period / 4 + 1e-9, vdd + level)]
     # driver input, so STROBE is high where this is low
     strobe_points = [(0, vdd)]
-    for t, _, period in schedule:
-        strobe_points += [(t - 1e-9, vdd), (t, 0), (t + period / 2 - 1e-9, 0), (t + period / 2, vdd)]
+    for t, _, _, width in schedule:
+        strobe_points += [(t - 1e-9, vdd), (t, 0), (t + width - 1e-9, 0), (t + width, vdd)]
 
     rising, falling = schedule[1][0], schedule[2][0]
     before_rise, before_fall = f"{rising - 2e-9:.6g}", f"{falling - 2e-9:.6g}"
@@ -485,7 +511,7 @@ set num_threads=1
 set sqrnoise
 set wr_singlescale
 set wr_vecnames
-tran 0.1n {end:.6g} 0 1n
+tran 0.1n {end:.6g} 0 {LATCH_MAX_STEP:g}
 wrdata {data} v(decision) v(vc) v(vbat)
 
 * DELAY
@@ -551,15 +577,15 @@ print all
 
     table = measure.load_table(data, ["decision", "vc", "vbat"])
     levels, decisions = [], []
-    for t, _, period in schedule[3:]:
+    for t, _, _, width in schedule[3:]:
         vc = measure.value_at(table["time"], table["vc"], t - 1e-9)
         vbat = measure.value_at(table["time"], table["vbat"], t - 1e-9)
         levels.append(vc - vbat)
-        decisions.append(measure.value_at(table["time"], table["decision"], t + period / 2 - 1e-9) > half)
-    offset, _ = latch_offset(levels[:count], decisions[:count], levels[count:], decisions[count:])
-    figures["offset_v"] = offset
+        decisions.append(measure.value_at(table["time"], table["decision"], t + width - 1e-9) > half)
+    figures["offset_v"], figures["memory_v"] = latch_offset(levels[:count], decisions[:count],
+                                                            levels[count:], decisions[count:])
     figures["noise_v"] = math.sqrt(positive_noise(noise_sources(output, "inoise")))
-    return keep(figures, ["offset_v", "noise_v", "delay_s", "strobe_charge_c"])
+    return keep(figures, ["offset_v", "memory_v", "noise_v", "delay_s", "strobe_charge_c"])
 
 
 # LEVEL SHIFTERS
@@ -636,6 +662,200 @@ echo down_width_s = $&down_width_s
     return keep(figures, ["up_charge_c", "logic_charge_c", "down_charge_c", "leakage_a"])
 
 
+# POWER-STAGE LEAKAGE
+
+# Nodes of the leakage run for the power stage's ports, by name
+LEAKAGE_NODES = {
+    "VBAT": "power", "VBAT_CTL": "stage_ctl", "VSS": "0", "SW": "sw", "VC": "vc", "WAKE": "wake",
+    "HARVEST": "harvest", "TRIP": "trip", "ZERO": "zero", "NBIAS": "nbias", "PBIAS": "pbias",
+    "BIAS_READY": "bias_ready",
+}
+LEAKAGE_OUTPUTS = ("EN_ENERGIZE", "EN_ZERO", "STROBE", "SKIP", "VC_LOW", "EARLY")
+LEAKAGE_EARLY = (0.5e-6, 1e-6)          # the two windows must agree, or the state has not settled
+LEAKAGE_LATE = (1.5e-6, 2e-6)
+LEAKAGE_RAMP = (0.2e-6, 1.2e-6)         # VC from VBAT down to the remnant
+LEAKAGE_CHARGE = (0.1e-6, 1.7e-6)       # SW charge taken across the ramp
+LEAKAGE_SETTLED = 0.02                  # relative, with LEAKAGE_FLOOR
+LEAKAGE_FLOOR = 1e-12
+LEAKAGE_STATES = (                      # name, SH closed, VC at VBAT
+    ("closed", True, True),
+    ("open_high", False, True),
+    ("open_low", False, False),
+)
+LEAKAGE_CURRENTS = (("power", "i(vi_power)"), ("vc", "i(vi_vc)"), ("sw", "i(vi_sw)"))
+LEAKAGE_WINDOWS = ("early", "late")
+
+
+def subckt_ports(text, name):
+    """Ports of subcircuit `name` in a netlist, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise measure.MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def leakage_instance(ports):
+    nodes = []
+    for port in ports:
+        if port.upper() in LEAKAGE_NODES:
+            nodes.append(LEAKAGE_NODES[port.upper()])
+        elif port.upper() in LEAKAGE_OUTPUTS:
+            nodes.append(port.lower())
+        else:
+            raise measure.MeasureError(f"power_stage port {port} has no node in the leakage run")
+    return nodes
+
+
+def leakage_names():
+    """Figures that a leakage run prints."""
+    names = []
+    for state, _, _ in LEAKAGE_STATES:
+        names += [f"{state}_{current}_{window}_a" for current, _ in LEAKAGE_CURRENTS for window in LEAKAGE_WINDOWS]
+        names.append(f"{state}_ready_v")
+    return names + ["ramp_vc_c", "ramp_sw_c"]
+
+
+def settled(early, late, name):
+    if abs(late - early) > LEAKAGE_SETTLED * abs(late) + LEAKAGE_FLOOR:
+        raise measure.MeasureError(f"block_leakage: {name} moved from {early:.4g} to {late:.4g} A, "
+                                   "the state has not settled")
+    return late
+
+
+def power_leakage(corner, workdir, remnant=None):
+    """Currents from VBAT and out of VC in the two idle states, and the capacitance of VC and of the
+    SW node that SD joins to it, as the remnant falls.
+
+    With SH closed, VC is part of VBAT, so its leakage counts as drawn from the cell. With SH
+    open, VC falls from VBAT to the remnant over the half period, and the mean of the two ends
+    is taken.
+    """
+    vdd = corner.vdd
+    if remnant is None:
+        remnant = vdd * (circuit.CVAR_MIN + circuit.C_VC) / (circuit.CVAR_MAX + circuit.C_VC)
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except (KeyError, OSError) as error:
+        raise measure.MeasureError(f"cannot read the power stage's ports: {error}") from None
+    nodes = leakage_instance(subckt_ports(netlist, "power_stage"))
+    outputs = "\n".join(f"Cw_{node} {node} 0 10f" for node in nodes if node.upper() in LEAKAGE_OUTPUTS)
+    spans = {window: f"from={start:g} to={stop:g}"
+             for window, (start, stop) in zip(LEAKAGE_WINDOWS, (LEAKAGE_EARLY, LEAKAGE_LATE))}
+
+    # STATES
+    # Each state gets its own operating point, then a transient in which the
+    # currents must hold still, because a failed operating point turns into a
+    # transient one silently.
+    states = []
+    for state, closed, high in LEAKAGE_STATES:
+        level = vdd if high else remnant
+        lines = [f"* {state.upper().replace('_', ' ')}",
+                 f"alter vharvest dc={vdd if closed else 0}",
+                 f"alter @vvc[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]",
+                 f"tran 10n {LEAKAGE_LATE[1]:g} 0 50n"]
+        for current, vector in LEAKAGE_CURRENTS:
+            for window in LEAKAGE_WINDOWS:
+                figure = f"{state}_{current}_{window}_a"
+                lines += [f"meas tran {figure} avg {vector} {spans[window]}", f"echo {figure} = $&{figure}"]
+        lines += [f"meas tran {state}_ready_v min v(bias_ready) {spans['late']}",
+                  f"echo {state}_ready_v = $&{state}_ready_v"]
+        states.append("\n".join(lines))
+    states = "\n\n".join(states)
+    ramp = [(0, vdd), (LEAKAGE_RAMP[0], vdd), (LEAKAGE_RAMP[1], remnant), (LEAKAGE_LATE[1], remnant)]
+    ramp = "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in ramp) + " ]"
+
+    text = f"""{header("power-stage leakage block run")}
+{rails(corner)}
+* BIAS
+Vi_bias vbat bias_ctl 0
+Rwake wake 0 1k noisy=0
+Xbias bias_ctl 0 wake nbias pbias nfast pfast bias_ready bias
+Cw_nfast nfast 0 20f
+Cw_pfast pfast 0 20f
+
+* CONTROL
+* the comparators are off while idle and hold TRIP and ZERO low
+Vharvest harvest_src 0 {vdd}
+Rharvest harvest_src harvest 1k noisy=0
+Rtrip trip 0 1k noisy=0
+Rzero zero 0 1k noisy=0
+
+* VC AND SW
+* LX and its bond wires join SW to VC at DC. The pads are the only off-chip
+* parts besides CVAR that the remnant charges.
+Vvc vc_src 0 dc {vdd} {pwl([(0, vdd)])}
+Vi_vc vc_src vc 0
+Cpad_vc vc 0 {circuit.C_PAD:g}
+Vi_sw vc lx 0
+Rlx lx sw {circuit.R_L + 2 * circuit.R_BOND:g} noisy=0
+Cpad_sw sw 0 {circuit.C_PAD:g}
+
+* DUT
+Vi_power vbat power 0
+Vi_stage vbat stage_ctl 0
+Xpower {" ".join(nodes)} power_stage
+{outputs}
+
+.control
+set num_threads=1
+
+{states}
+
+* VC AND SW CAPACITANCE
+alter @vvc[pwl] = {ramp}
+tran 10n {LEAKAGE_LATE[1]:g} 0 20n
+meas tran ramp_vc_c integ i(vi_vc) from={LEAKAGE_CHARGE[0]:g} to={LEAKAGE_CHARGE[1]:g}
+echo ramp_vc_c = $&ramp_vc_c
+meas tran ramp_sw_c integ i(vi_sw) from={LEAKAGE_CHARGE[0]:g} to={LEAKAGE_CHARGE[1]:g}
+echo ramp_sw_c = $&ramp_sw_c
+{CPU}
+.endc
+.end
+"""
+    figures, _ = simulate(text, workdir, "block_leakage", leakage_names())
+    return leakage_figures(figures, vdd, remnant)
+
+
+def leakage_figures(figures, vdd, remnant):
+    """Leakage and capacitance from the printed figures of a leakage run."""
+    for state, _, _ in LEAKAGE_STATES:
+        if figures[f"{state}_ready_v"] < vdd / 2:
+            raise measure.MeasureError(f"block_leakage: BIAS_READY low in state {state}")
+    current = {}
+    for state, _, _ in LEAKAGE_STATES:
+        for name, _ in LEAKAGE_CURRENTS:
+            key = f"{state}_{name}"
+            current[key] = settled(figures[f"{key}_early_a"], figures[f"{key}_late_a"], key)
+
+    # CAPACITANCE
+    # Vi_vc carries SW's current as well, so VC's own charge is the difference.
+    # Each node's leakage over the window is taken off its charge.
+    window = LEAKAGE_CHARGE[1] - LEAKAGE_CHARGE[0]
+    sw_leak = (current["open_high_sw"] + current["open_low_sw"]) / 2
+    vc_leak = (current["open_high_vc"] + current["open_low_vc"]) / 2 - sw_leak
+    c_sw = -(figures["ramp_sw_c"] - sw_leak * window) / (vdd - remnant)
+    c_vc = -(figures["ramp_vc_c"] - figures["ramp_sw_c"] - vc_leak * window) / (vdd - remnant)
+    for name, value in (("SW", c_sw), ("VC", c_vc)):
+        if not 0 < value < 100e-12:
+            raise measure.MeasureError(f"block_leakage: {name} capacitance {value:.3g} F from the ramp")
+    return {
+        "closed_a": current["closed_power"] + current["closed_vc"],
+        "open_a": (current["open_high_power"] + current["open_low_power"]) / 2,
+        "drain_a": (current["open_high_vc"] + current["open_low_vc"]) / 2,
+        "c_sw_f": c_sw,
+        "c_vc_f": c_vc,
+        **{f"{key}_a": value for key, value in current.items()},
+        "cpu_s": figures["cpu_s"],
+    }
+
+
 # BIAS
 
 def bias(corner, workdir):
@@ -670,6 +890,7 @@ BLOCKS = {
     "zero_current_comparator": zero_current_comparator,
     "strobed_latch": strobed_latch,
     "shifters": shifters,
+    "power_leakage": power_leakage,
     "bias": bias,
 }
 

@@ -23,6 +23,7 @@ class Cycle:
     delivered: float        # top-up energy into CVAR
     returned: float         # harvest energy into the cell
     control: float
+    leakage: float          # from VBAT through the power stage between top-ups
     net: float
 
 
@@ -82,21 +83,26 @@ class Record:
         return float(np.mean([c.net for c in self.cycles[-SETTLE_WINDOW:]]))
 
 
-def capacitance(cvar):
-    return cvar + circuit.C_VC
+def capacitance(p, cvar):
+    """CVAR with VC and the SW node joined to it by SD."""
+    return cvar + p.c_vc + p.c_sw_reset
 
 
 def harvest(p, vc_final, cvar_max, cvar_min):
     """Energy into the cell while SH is closed, and the remnant at the next CVAR(max).
 
     SH closes at CVAR(max) and takes VC (with SW through SD) to VBAT, and the
-    cell then takes the charge that the falling CVAR gives up.
+    cell then takes the charge that the falling CVAR gives up. Once SH opens,
+    VC and SW share their charge as CVAR rises, less what the power stage
+    drains from VC over that half period.
     """
-    c_max = capacitance(cvar_max) + p.c_sw
-    c_min = capacitance(cvar_min) + p.c_sw
-    returned = p.vbat * (c_max * vc_final - c_min * p.vbat)
-    remnant = p.vbat * c_min / c_max
-    return returned, remnant
+    returned = p.vbat * (capacitance(p, cvar_max) * vc_final - capacitance(p, cvar_min) * p.vbat)
+    return returned, remnant(p.vbat, p.c_vc + p.c_sw_reset, p.drain_open, cvar_max, cvar_min)
+
+
+def remnant(vbat, joined, drain, cvar_max=circuit.CVAR_MAX, cvar_min=circuit.CVAR_MIN):
+    """VC at CVAR(max) after SH opens at CVAR(min) with VC at VBAT, `joined` being all but CVAR on VC."""
+    return (vbat * (cvar_min + joined) - drain * circuit.PERIOD / 2) / (cvar_max + joined)
 
 
 def control_energy(p):
@@ -104,14 +110,44 @@ def control_energy(p):
     return p.vbat * (p.idle_current * circuit.PERIOD + p.wake_charge + p.shifter_charge)
 
 
+def leakage_energy(p):
+    """Power stage's VBAT current for one cycle, each state for its half period."""
+    return p.vbat * (p.leakage_closed + p.leakage_open) * circuit.PERIOD / 2
+
+
+def latch_threshold(p, previous_above):
+    """VC - VBAT at which DECISION flips, after a high or a low decision."""
+    return p.latch_offset + (0.5 if previous_above else -0.5) * p.latch_memory
+
+
+def cycle(p, code, v_start, cvar_max, cvar_min, trip_noise=0.0):
+    """One vibration cycle at a code from the remnant v_start."""
+    top = topup(p, code, v_start, cvar=cvar_max, trip_noise=trip_noise)
+    drawn = drawn_energy(p, top)
+    returned, _ = harvest(p, top.vc_final, cvar_max, cvar_min)
+    control = control_energy(p)
+    leakage = leakage_energy(p)
+    delivered = delivered_energy(p, top, v_start, cvar=cvar_max)
+    return top, Cycle(code, v_start, top.vc_final, top.skipped, False, drawn, delivered, returned, control,
+                      leakage, returned - drawn - control - leakage)
+
+
+def net_at_code(p, code, cvar_max=circuit.CVAR_MAX, cvar_min=circuit.CVAR_MIN):
+    """Net energy of a cycle held at one code, without noise, from the remnant of the cycle before."""
+    _, v_start = harvest(p, p.vbat, cvar_max, cvar_min)
+    _, record = cycle(p, code, v_start, cvar_max, cvar_min)
+    return record.net
+
+
 def run(p, cycles, controller=None, v_start=None, cvar_max=circuit.CVAR_MAX, cvar_min=circuit.CVAR_MIN,
-        seed=1, noise=True):
+        seed=1, noise=True, previous_above=False):
     """Runs the loop for `cycles` vibration cycles.
 
     cvar_max may be one value or one for each cycle. Without v_start the first
     top-up starts from the remnant of a reset from VBAT. The trip point and the
     latch see Gaussian noise with the .noise estimates as sigma, drawn from a
-    generator seeded with `seed`.
+    generator seeded with `seed`. The latch's threshold moves with its last
+    decision, which is previous_above before the first strobe.
     """
     generator = np.random.default_rng(seed)
     controller = controller or Controller.cold()
@@ -122,16 +158,12 @@ def run(p, cycles, controller=None, v_start=None, cvar_max=circuit.CVAR_MAX, cva
     for k in range(cycles):
         trip_noise = generator.normal(0, p.energize_noise) if noise else 0.0
         latch_noise = generator.normal(0, p.latch_noise) if noise else 0.0
-        code = controller.code
-        top = topup(p, code, v_start, cvar=maxima[k], trip_noise=trip_noise)
-        above = top.vc_final - p.vbat > p.latch_offset + latch_noise
-        drawn = drawn_energy(p, top)
-        returned, _ = harvest(p, top.vc_final, maxima[k], cvar_min)
-        control = control_energy(p)
-        delivered = delivered_energy(p, top, v_start, cvar=maxima[k])
-        record.cycles.append(Cycle(code, v_start, top.vc_final, top.skipped, above, drawn, delivered, returned,
-                                   control, returned - drawn - control))
-        controller.decide(above, top.skipped)
+        top, entry = cycle(p, controller.code, v_start, maxima[k], cvar_min, trip_noise)
+        # the latch is strobed after a skip too
+        entry.above = top.vc_final - p.vbat > latch_threshold(p, previous_above) + latch_noise
+        previous_above = entry.above
+        record.cycles.append(entry)
+        controller.decide(entry.above, top.skipped)
         if k + 1 < cycles:
             _, v_start = harvest(p, p.vbat, maxima[k + 1], cvar_min)
     return record

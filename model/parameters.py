@@ -2,7 +2,12 @@
 
 from dataclasses import asdict, dataclass
 
-from model import blocks, circuit, power_stage
+from model import blocks, circuit, loop, power_stage
+
+
+def between(x, x_low, y_low, x_high, y_high):
+    """Linear interpolation, and extrapolation, through two points."""
+    return y_low + (y_high - y_low) * (x - x_low) / (x_high - x_low)
 
 
 @dataclass
@@ -13,7 +18,10 @@ class Parameters:
     # energize comparator and tap
     tap_low: float              # tap at code 0
     tap_high: float             # tap at code 31
-    energize_offset: float      # VC trip point less the tap
+    offset_code_low: int
+    offset_code_high: int
+    energize_offset_low: float  # VC trip point less the tap, at offset_code_low
+    energize_offset_high: float
     energize_noise: float       # rms, .noise estimate
     trip_to_sp_off: float       # tap crossing at the macro's slope to SP off
 
@@ -31,15 +39,28 @@ class Parameters:
     # latch
     latch_offset: float         # VC - VBAT at which DECISION flips
     latch_noise: float          # rms, .noise estimate
+    latch_memory: float         # flip point after a high decision less after a low one
 
     # control charge, VBAT_CTL and VLOGIC
     idle_current: float         # always on, VBAT_CTL and VLOGIC
     wake_charge: float          # every block on VBAT_CTL during one top-up, above idle
     shifter_charge: float       # level shifters and logic buffers, one cycle
 
+    # power stage between top-ups
+    leakage_closed: float       # from VBAT with SH closed, VC at VBAT
+    leakage_open: float         # from VBAT with SH open
+    drain_open: float           # out of VC with SH open
+    c_vc: float                 # VC pad and macro, from the remnant to VBAT
+    c_sw_reset: float           # SW with its pad, joined to VC by SD, over the same swing
+
     def tap(self, code):
         """Tap voltage of a code, from the string's two ends."""
         return self.tap_low + (self.tap_high - self.tap_low) * code / 31
+
+    def energize_offset(self, code):
+        """Offset at a code, linear in code between the two measured ones."""
+        return between(code, self.offset_code_low, self.energize_offset_low,
+                       self.offset_code_high, self.energize_offset_high)
 
     def as_dict(self):
         return asdict(self)
@@ -54,13 +75,23 @@ SHIFTER_PAIRS = 7           # seven level_up and four level_down, counted as sev
 
 
 def from_runs(corner, workdir, log=print):
-    """Runs the block benches and the power-stage run at this corner."""
+    """Runs the block benches and the power-stage runs at this corner, and returns the parameters,
+    the figures of the power-stage runs and the CPU time."""
     vdd, vlogic = corner.vdd, corner.vlogic
     cpu = {}
     energize = blocks.energize_comparator(corner, workdir)
     cpu["energize_comparator"] = energize["cpu_s"]
-    tap_mid = energize["tap_low_v"] + (energize["tap_high_v"] - energize["tap_low_v"]) * power_stage.CODE / 31
-    stage, _ = power_stage.run(vdd, vlogic, tap_mid + energize["offset_v"], workdir)
+    leakage = blocks.power_leakage(corner, workdir)
+    cpu["power_leakage"] = leakage["cpu_s"]
+
+    # the power-stage run starts from the loop's own remnant
+    low, high = blocks.OFFSET_CODES
+    code = power_stage.CODE
+    v_trip = (between(code, 0, energize["tap_low_v"], 31, energize["tap_high_v"])
+              + between(code, low, energize["offset_low_v"], high, energize["offset_high_v"]))
+    c_vc = leakage["c_vc_f"]
+    v_start = loop.remnant(vdd, c_vc + leakage["c_sw_f"], leakage["drain_a"])
+    stage, _ = power_stage.run(vdd, vlogic, v_trip, v_start, circuit.CVAR_MAX + c_vc, workdir)
     cpu["power_stage"] = stage["cpu_s"]
 
     # SW rises at R_SN times LX's fall, VC / L, with VC near VBAT
@@ -70,6 +101,7 @@ def from_runs(corner, workdir, log=print):
     cpu["strobed_latch"] = latch["cpu_s"]
     shifters = blocks.shifters(corner, workdir)
     cpu["shifters"] = shifters["cpu_s"]
+
     for name, seconds in cpu.items():
         log(f"{name} run: {seconds:.0f} s")
 
@@ -80,15 +112,19 @@ def from_runs(corner, workdir, log=print):
     parameters = Parameters(
         vbat=vdd, vlogic=vlogic,
         tap_low=energize["tap_low_v"], tap_high=energize["tap_high_v"],
-        energize_offset=energize["offset_v"], energize_noise=energize["noise_v"],
+        offset_code_low=low, offset_code_high=high,
+        energize_offset_low=energize["offset_low_v"], energize_offset_high=energize["offset_high_v"],
+        energize_noise=energize["noise_v"],
         trip_to_sp_off=stage["trip_to_sp_off_s"],
         r_sp=stage["r_sp_ohm"], r_sn=stage["r_sn_ohm"], c_sw=stage["c_sw_f"], v_diode=stage["v_diode_v"],
         dead_time=stage["dead_time_s"],
         zero_threshold=zero["threshold_v"], zero_delay=zero["delay_s"],
         zero_to_sn_off=stage["zero_to_sn_off_s"],
         drive_charge=stage["drive_charge_c"],
-        latch_offset=latch["offset_v"], latch_noise=latch["noise_v"],
+        latch_offset=latch["offset_v"], latch_noise=latch["noise_v"], latch_memory=latch["memory_v"],
         idle_current=idle, wake_charge=wake, shifter_charge=shifting,
+        leakage_closed=leakage["closed_a"], leakage_open=leakage["open_a"], drain_open=leakage["drain_a"],
+        c_vc=leakage["c_vc_f"], c_sw_reset=leakage["c_sw_f"],
     )
-    return parameters, stage, sum(cpu.values())
+    return parameters, {"power_stage": stage, "power_leakage": leakage}, sum(cpu.values())
 

@@ -98,6 +98,12 @@ def deck(vdd, vlogic, code, drive_points, end, data_file, stop_at_sp=False):
     codes = "\n".join(f"Vcode{4 - i} code{4 - i} 0 {vdd * bit}" for i, bit in enumerate(bits))
     pwl = " ".join(f"{t:.10g} {v:.6g}" for t, v in drive_points)
     saves = " ".join(VECTORS.values())
+    string = harvester_bench.string_nodes()
+    string_saves = " ".join(f"v(xenergize.{node})" for node in string)
+    # the same lines as the whole-macro runs print, so that harvester_bench voids a false solution here too
+    string_lines = "\n".join(f"let string_low = vecmin(v(xenergize.{node}))\n"
+                             f"let string_high = vecmax(v(xenergize.{node}))\n"
+                             f'echo "string_node {node} $&string_low $&string_high"' for node in string)
     if stop_at_sp:
         run = f"stop when v(sw_pin) > {vdd / 2}\ntran 0.1n {end:.9g} 0 0.5n"
     else:
@@ -134,13 +140,14 @@ Xenergize ctl_energize 0 vc_pin code4 code3 code2 code1 code0 en_energize nfast 
 Xzero ctl_zero 0 sw_pin en_zero nfast pfast zero zero_current_comparator
 Xlatch ctl_latch 0 vc_pin vbat_pin strobe decision_h ready_h strobed_latch
 Xpower vbat_pin ctl_stage 0 sw_pin vc_pin wake_h harvest_h trip zero nbias pbias bias_ready_h
-+ en_energize en_zero strobe skip_h power_stage
++ en_energize en_zero strobe skip_h vc_low_h power_stage
 
 * LOADS
 Xdown_ready vlogic 0 ready_h ready_l level_down
 Xdown_decision vlogic 0 decision_h decision_l level_down
 Xdown_skip vlogic 0 skip_h skip_l level_down
 Xdown_bias vlogic 0 bias_ready_h bias_ready_l level_down
+Xdown_vc_low vlogic 0 vc_low_h vc_low_l level_down
 Cw_wake wake_h 0 20f
 Cw_trip trip 0 10f
 Cw_zero zero 0 10f
@@ -154,9 +161,10 @@ Cw_decision decision_l 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {saves}
+save {saves} {string_saves}
 {run}
 wrdata {data_file} {saves}
+{string_lines}
 .endc
 .end
 """
@@ -244,16 +252,16 @@ def figures(table, vdd, v_trip):
     }
 
 
-def run(vdd, vlogic, v_trip, workdir, code=CODE):
-    """Two passes: the first finds when SP turns on, the second drives VC from there."""
+def run(vdd, vlogic, v_trip, v_start, capacitance, workdir, code=CODE):
+    """Two passes: the first finds when SP turns on, the second drives VC from v_start there, as LX
+    would drive `capacitance`."""
     workdir = Path(workdir)
-    v_start = vdd * (circuit.CVAR_MIN + circuit.C_VC) / (circuit.CVAR_MAX + circuit.C_VC)
     hold = [(0.0, v_start), (RUN_LIMIT, v_start)]
     probe, cpu_probe = simulate(deck(vdd, vlogic, code, hold, RUN_LIMIT, "DATA_FILE", stop_at_sp=True),
                                 workdir, "power_stage_start")
     t_sp = measure.crossing(probe["time"], probe["sw"], vdd / 2, "rise", after=WAKE_TIME)
 
-    points, _ = drive(vdd, v_start, v_trip, circuit.CVAR_MAX + circuit.C_VC, t_sp)
+    points, _ = drive(vdd, v_start, v_trip, capacitance, t_sp)
     end = points[-1][0] + 250e-9
     table, cpu = simulate(deck(vdd, vlogic, code, points, end, "DATA_FILE"), workdir, "power_stage")
     result = figures(table, vdd, v_trip)

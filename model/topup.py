@@ -40,9 +40,9 @@ def phase(equations, state, duration=None, event=None):
 
 def topup(p, code, v_start, cvar=circuit.CVAR_MAX, trip_noise=0.0):
     """Top-up at `code` from VC = v_start, with SW joined to VC through SD beforehand."""
-    c = cvar + circuit.C_VC
+    c = cvar + p.c_vc
     r_loop = circuit.R_L + 2 * circuit.R_BOND
-    v_trip = p.tap(code) + p.energize_offset + trip_noise
+    v_trip = p.tap(code) + p.energize_offset(code) + trip_noise
     if v_start >= v_trip:
         return TopUp(v_start, True, v_start, 0.0, 0.0, 0.0, 0.0, 0.0)
 

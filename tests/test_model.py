@@ -16,10 +16,18 @@ VBAT = 3.5
 
 def lossless():
     return Parameters(
-        vbat=VBAT, vlogic=1.8, tap_low=0.5 * VBAT, tap_high=0.9 * VBAT, energize_offset=0.0,
+        vbat=VBAT, vlogic=1.8, tap_low=0.5 * VBAT, tap_high=0.9 * VBAT, offset_code_low=8, offset_code_high=24,
+        energize_offset_low=0.0, energize_offset_high=0.0,
         energize_noise=0.0, trip_to_sp_off=0.0, r_sp=0.0, r_sn=1e-3, c_sw=1e-18, v_diode=0.7,
         dead_time=0.0, zero_threshold=0.0, zero_delay=0.0, zero_to_sn_off=0.0, drive_charge=0.0,
-        latch_offset=0.0, latch_noise=0.0, idle_current=0.0, wake_charge=0.0, shifter_charge=0.0)
+        latch_offset=0.0, latch_noise=0.0, latch_memory=0.0, idle_current=0.0, wake_charge=0.0,
+        shifter_charge=0.0, leakage_closed=0.0, leakage_open=0.0, drain_open=0.0, c_vc=circuit.C_VC,
+        c_sw_reset=0.0)
+
+
+def lossy():
+    return replace(lossless(), r_sp=5.0, r_sn=2.5, trip_to_sp_off=6e-9, dead_time=2e-9, c_sw=3e-12,
+                   c_sw_reset=2e-12, drive_charge=20e-12, idle_current=20e-9)
 
 
 def without_esr(monkeypatch):
@@ -76,6 +84,18 @@ def test_remnant_above_the_tap_skips():
     assert result.vc_final == pytest.approx(p.tap(0) + 0.05)
 
 
+def test_offset_is_interpolated_in_code(monkeypatch):
+    without_esr(monkeypatch)
+    p = replace(lossless(), energize_offset_low=0.010, energize_offset_high=0.018)
+    assert p.energize_offset(8) == pytest.approx(0.010)
+    assert p.energize_offset(24) == pytest.approx(0.018)
+    assert p.energize_offset(14) == pytest.approx(0.013)
+    assert p.energize_offset(0) == pytest.approx(0.006)
+    # the trip point moves up by the offset at its own code
+    assert topup(p, 14, 0.9).vc_sp_off - p.tap(14) == pytest.approx(0.013, abs=1e-4)
+    assert topup(p, 24, 0.9).vc_sp_off - p.tap(24) == pytest.approx(0.018, abs=1e-4)
+
+
 def test_higher_code_gives_higher_final():
     p = replace(lossless(), r_sp=5.0, r_sn=2.5, trip_to_sp_off=5e-9, dead_time=2e-9, c_sw=3e-12)
     finals = [topup(p, code, 0.92).vc_final for code in (10, 11, 12)]
@@ -110,7 +130,7 @@ def test_controller_skip_keeps_code_and_saturates():
 
 def record_of(codes):
     record = loop.Record()
-    record.cycles = [loop.Cycle(code, 0, 0, False, False, 0, 0, 0, 0, 0) for code in codes]
+    record.cycles = [loop.Cycle(code, 0, 0, False, False, 0, 0, 0, 0, 0, 0) for code in codes]
     return record
 
 
@@ -119,6 +139,66 @@ def test_settled_pair_and_settling():
     assert record.settled_pair() == (13, 14)
     assert record.cycles_to_settle() == 4
     assert record_of([16, 8] + [12, 14] * 10).settled_pair() is None
+
+
+# REMNANT AND LEAKAGE
+def test_remnant_includes_the_sw_node():
+    p = replace(lossless(), c_sw_reset=2e-12)
+    _, remnant = loop.harvest(p, VBAT, circuit.CVAR_MAX, circuit.CVAR_MIN)
+    assert remnant == pytest.approx(VBAT * 106e-12 / 397.4e-12, rel=1e-9)
+    # 6.86 pF on SW lifts the remnant 44 mV above VBAT (Cmin + Cp) / (Cmax + Cp), 0.9206 V
+    assert loop.remnant(VBAT, 4e-12 + 6.86e-12, 0.0) - 0.92058 == pytest.approx(0.044, abs=1e-3)
+    smaller = replace(p, c_vc=1.2e-12)
+    assert loop.harvest(smaller, VBAT, circuit.CVAR_MAX, circuit.CVAR_MIN)[1] == pytest.approx(
+        VBAT * 103.2e-12 / 394.6e-12, rel=1e-9)
+
+
+def test_drain_lowers_the_remnant_over_half_a_period():
+    p = replace(lossless(), c_sw_reset=2e-12, drain_open=10e-9)
+    _, remnant = loop.harvest(p, VBAT, circuit.CVAR_MAX, circuit.CVAR_MIN)
+    lost = 10e-9 * circuit.PERIOD / 2 / 397.4e-12
+    assert remnant == pytest.approx(VBAT * 106e-12 / 397.4e-12 - lost, rel=1e-9)
+    assert lost == pytest.approx(9.68e-3, rel=1e-3)
+
+
+def test_leakage_counts_each_state_for_half_a_period():
+    closed = replace(lossless(), leakage_closed=20e-9)
+    assert loop.leakage_energy(closed) == pytest.approx(3.5 * 20e-9 * 384.6e-6, rel=1e-3)
+    both = replace(closed, leakage_open=2e-9)
+    assert loop.leakage_energy(both) == pytest.approx(3.5 * 22e-9 * 384.6e-6, rel=1e-3)
+    assert loop.leakage_energy(both) == pytest.approx(29.6e-12, rel=1e-2)
+
+
+def test_leakage_comes_off_the_net_gain():
+    p = lossy()
+    leaky = replace(p, leakage_closed=20e-9, leakage_open=2e-9)
+    assert loop.net_at_code(p, 14) - loop.net_at_code(leaky, 14) == pytest.approx(loop.leakage_energy(leaky))
+    record = loop.run(leaky, 6, controller=loop.Controller.warm(14), noise=False)
+    assert all(c.leakage == pytest.approx(29.6e-12, rel=1e-2) for c in record.cycles)
+
+
+def test_net_at_code_is_the_loop_cycle_at_that_code():
+    p = lossy()
+    record = loop.run(p, 12, noise=False)
+    for entry in record.cycles:
+        assert entry.net == pytest.approx(loop.net_at_code(p, entry.code), rel=1e-9)
+    assert loop.net_at_code(p, 12) != loop.net_at_code(p, 13)
+
+
+# LATCH MEMORY
+def test_latch_threshold_moves_with_the_last_decision():
+    p = replace(lossless(), latch_offset=1e-3, latch_memory=12e-3)
+    assert loop.latch_threshold(p, True) == pytest.approx(7e-3)
+    assert loop.latch_threshold(p, False) == pytest.approx(-5e-3)
+
+
+def test_memory_away_from_the_last_decision_alternates():
+    # a memory of 2 V swamps VC(Final), so the memory alone decides
+    p = replace(lossy(), latch_memory=2.0)
+    assert [c.above for c in loop.run(p, 6, noise=False).cycles] == [True, False, True, False, True, False]
+    sticky = replace(lossy(), latch_memory=-2.0)
+    assert [c.above for c in loop.run(sticky, 6, noise=False).cycles] == [False] * 6
+    assert [c.above for c in loop.run(sticky, 6, noise=False, previous_above=True).cycles] == [True] * 6
 
 
 # POWER-STAGE RUN FIGURES

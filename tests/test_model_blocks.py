@@ -60,6 +60,13 @@ def test_garbled_figure_fails(value):
         blocks.parse_figures(f"delay_s = {value}\n", ["delay_s"])
 
 
+def test_offset_at_one_code_missing_fails():
+    # a failed meas at the second code leaves its let undefined and the echo empty
+    text = "offset_low_v = 0.014988\nError: no such vector vc_trip_high\noffset_high_v =\n"
+    with pytest.raises(measure.MeasureError, match="offset_high_v is missing"):
+        blocks.parse_figures(text, ["offset_low_v", "offset_high_v"])
+
+
 def test_figure_printed_twice_fails():
     with pytest.raises(measure.MeasureError, match="printed 2 times"):
         blocks.parse_figures("delay_s = 1e-9\ndelay_s = 2e-9\n", ["delay_s"])
@@ -136,7 +143,29 @@ def test_offset_and_memory_of_a_latch():
     assert up_decisions == [False] * 4 + [True, False, True, True, True]
     offset, memory = blocks.latch_offset(up, up_decisions, down, down_decisions)
     assert offset == pytest.approx(0.25e-3)
-    assert memory == pytest.approx(0.5e-3)
+    assert memory == pytest.approx(1.0e-3)
+
+
+def test_memory_of_a_latch_that_keeps_its_decision():
+    up = [k * 0.5e-3 for k in range(-4, 5)]
+    down = up[::-1]
+    up_decisions = staircase_decisions(up, False, 0.8e-3, -0.4e-3)
+    down_decisions = staircase_decisions(down, True, 0.8e-3, -0.4e-3)
+    offset, memory = blocks.latch_offset(up, up_decisions, down, down_decisions)
+    assert offset == pytest.approx(0.25e-3)
+    assert memory == pytest.approx(-1.0e-3)
+
+
+def test_staircase_strobes_follow_a_long_reset():
+    schedule, count = blocks.strobe_schedule()
+    assert count == 31 and len(schedule) == 3 + 2 * count
+    times = [t for t, _, _, _ in schedule]
+    gaps = [later - earlier for earlier, later in zip(times[2:], times[3:])]
+    assert min(gaps) > 0.999 * blocks.STAIR_PERIOD and max(gaps) < blocks.STAIR_PERIOD + 0.1e-6
+    assert [width for _, _, _, width in schedule[3:]] == [blocks.STAIR_WIDTH] * (2 * count)
+    levels = [level for _, level, _, _ in schedule[3:]]
+    assert levels[0] == pytest.approx(-15e-3) and levels[count - 1] == pytest.approx(15e-3)
+    assert levels[count:] == levels[count - 1::-1]
 
 
 def test_staircase_that_starts_flipped_fails():
@@ -149,6 +178,67 @@ def test_staircase_that_never_flips_fails():
     levels = [-1e-3, 0.0, 1e-3]
     with pytest.raises(measure.MeasureError, match="stayed low"):
         blocks.flip_point(levels, [False, False, False], False)
+
+
+# LEAKAGE
+
+def leakage_log():
+    return blocks.parse_figures(log("block_leakage.log"), blocks.leakage_names() + ["cpu_s"])
+
+
+def test_leakage_of_a_run():
+    result = blocks.leakage_figures(leakage_log(), 3.5, 0.9206)
+    # SH closed: the VBAT pin and everything VC draws
+    assert result["closed_a"] == pytest.approx(3.76151e-11 + 5.5789e-10)
+    assert result["open_a"] == pytest.approx((3.9334e-11 + 5.78289e-11) / 2)
+    assert result["drain_a"] == pytest.approx((5.60065e-10 + 1.69765e-10) / 2)
+    # 4.78 pC leaves SW across the 2.58 V ramp, pad included
+    assert result["c_sw_f"] == pytest.approx(1.854e-12, rel=1e-3)
+    assert result["c_vc_f"] == pytest.approx(1.071e-12, rel=1e-3)
+
+
+def test_leakage_that_has_not_settled_fails():
+    for late in (1.0e-10, 3.0e-11):
+        figures = leakage_log()
+        figures["open_low_power_late_a"] = late
+        with pytest.raises(measure.MeasureError, match="open_low_power.*not settled"):
+            blocks.leakage_figures(figures, 3.5, 0.9206)
+
+
+def test_leakage_without_bias_fails():
+    figures = leakage_log()
+    figures["closed_ready_v"] = 0.02
+    with pytest.raises(measure.MeasureError, match="BIAS_READY low in state closed"):
+        blocks.leakage_figures(figures, 3.5, 0.9206)
+
+
+def test_leakage_ramp_with_the_wrong_sign_fails():
+    figures = leakage_log()
+    figures["ramp_sw_c"] = 4.78222e-12
+    with pytest.raises(measure.MeasureError, match="SW capacitance"):
+        blocks.leakage_figures(figures, 3.5, 0.9206)
+
+
+def test_leakage_log_with_a_missing_figure_fails():
+    text = log("block_leakage.log").replace("open_high_vc_late_a = 5.60065E-10\n", "")
+    with pytest.raises(measure.MeasureError, match="open_high_vc_late_a is missing"):
+        blocks.parse_figures(text, blocks.leakage_names())
+
+
+def test_ports_of_a_netlist():
+    text = log("model_ports.spice")
+    ports = blocks.subckt_ports(text, "power_stage")
+    assert len(ports) == 17 and ports[:2] == ["VBAT", "VBAT_CTL"] and ports[-2:] == ["SKIP", "VC_LOW"]
+    assert blocks.subckt_ports(text, "bias")[-1] == "BIAS_READY"
+    nodes = blocks.leakage_instance(ports)
+    assert nodes[:5] == ["power", "stage_ctl", "0", "sw", "vc"] and nodes[-1] == "vc_low"
+
+
+def test_missing_cell_or_unknown_port_fails():
+    with pytest.raises(measure.MeasureError, match="no subcircuit power_switches"):
+        blocks.subckt_ports(log("model_ports.spice"), "power_switches")
+    with pytest.raises(measure.MeasureError, match="port ZTRIM0"):
+        blocks.leakage_instance(["VBAT", "ZTRIM0"])
 
 
 # RUNS
