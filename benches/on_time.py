@@ -30,8 +30,7 @@ def sp_on_time(table, corner):
 
 
 def run(corner, cmax, cmin, workdir, name):
-    freq = 1 / (2 * (bench.TOPUP_START - bench.RESET_OPEN))
-    text = bench.deck(corner, CODE, [bench.TOPUP_START], [], bench.TOPUP_END, 0.0, freq, bench.TOPUP_START,
+    text = bench.deck(corner, CODE, [bench.TOPUP_START], [], bench.TOPUP_END, 0.0, 1 / bench.PERIOD, bench.TOPUP_START,
                       "DATA_FILE", stop_after=bench.STOP_AFTER, reset_open=bench.RESET_OPEN, cmax=cmax, cmin=cmin)
     table, cpu = bench.simulate(text, workdir, name)
     window = table["time"] > bench.TOPUP_START

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import harvester_bench as bench  # noqa: E402
 import measure  # noqa: E402
 
-LOADED_CODE = 15            # lower code of the settled pair at tt
+LOADED_CODE = 15            # upper code of the settled pair at tt
 WEAK_CMIN = 300e-12         # CVAR(min) of the weak swing that leaves a remnant above the tap
 SKIPPED_IL = 1e-3           # inductor current that shows SP or SN ran
 RUN_TAIL = 0.8e-6           # after the last top, SH is closed by then

@@ -118,12 +118,13 @@ def test_worst_of_in_both_orders():
 
 # TOP-UP WAVEFORMS
 
-def topup_table(wake_at=210.1e-6, lx_at=210.35e-6):
-    time = np.linspace(200e-6, 212e-6, 120001)
+def topup_table(wake_after=0.1e-6, lx_after=0.35e-6):
+    start = crossings.TOPUP_START
+    time = start + np.linspace(-10e-6, 2e-6, 120001)
     vdd = 3.5
-    wake = np.where(time > wake_at, vdd, 0.0)
-    i_lx = np.clip((time - lx_at) * 0.25e6, 0, 15e-3)           # 0.25 mA/ns from SP on
-    i_ctl = np.full_like(time, 20e-9) + np.where((time > 210e-6) & (time < 211e-6), 10e-6, 0.0)
+    wake = np.where(time > start + wake_after, vdd, 0.0)
+    i_lx = np.clip((time - start - lx_after) * 0.25e6, 0, 15e-3)           # 0.25 mA/ns from SP on
+    i_ctl = np.full_like(time, 20e-9) + np.where((time > start) & (time < start + 1e-6), 10e-6, 0.0)
     return {"time": time, "wake": wake, "i_lx": i_lx, "i_ctl": i_ctl, "i_logic": np.zeros_like(time)}, vdd
 
 

@@ -79,10 +79,10 @@ def test_pace_corners_rise_and_cover_the_ramp_and_release():
     assert ramp[-1] == pytest.approx(bench.RAMP_END)
     release = times[(times >= bench.RESET_RELEASE) & (times <= bench.RESET_RELEASE + bench.RELEASE_WINDOW)]
     assert len(release) == int(round(bench.RELEASE_WINDOW / bench.SWITCHING_STEP)) + 1
-    topup = times[times >= bench.TOPUP_START]
+    topup = times[times >= bench.TOPUP_START - 1e-9]
     assert np.diff(topup).max() == pytest.approx(bench.PACE_STEP)
     # nothing between the release window and the top-up
-    assert not np.any((times > bench.RESET_RELEASE + bench.RELEASE_WINDOW + 1e-12) & (times < bench.TOPUP_START))
+    assert not np.any((times > bench.RESET_RELEASE + bench.RELEASE_WINDOW + 1e-12) & (times < bench.TOPUP_START - 1e-9))
 
 
 def test_sp_on_time_known_answer():

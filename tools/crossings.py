@@ -37,8 +37,8 @@ STANDIN_TOLERANCE = 0.02
 STANDIN_STEPS = 3
 
 PERIOD = 1 / 1.3e3
-TOPUP_START = 210e-6
-IDLE_WINDOW = (200e-6, 209e-6)
+TOPUP_START = harvester_bench.TOPUP_START
+IDLE_WINDOW = (TOPUP_START - 10e-6, TOPUP_START - 1e-6)
 LX_ON_A = 0.2e-3              # inductor current that marks SP on
 
 
