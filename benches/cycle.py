@@ -19,15 +19,13 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # PREDICTION
-    # The load is the lower code of the predicted settled pair. The controller
-    # ignores the decision of the empty first cycle, so the measured cycle runs
-    # at the loaded code.
+    # The load is the lower code of the settled pair predicted from one top-up
+    # at mid-code, which gave the same load as a second prediction run at tt,
+    # ss and ff. The controller ignores the decision of the empty first cycle, so
+    # the measured cycle runs at the loaded code.
     first = bench.topup_run(corner, MID_CODE, workdir)
-    guess = measure.predict_code(MID_CODE, first["vc_final"], first["vbat"])
-    second = bench.topup_run(corner, guess, workdir) if guess != MID_CODE else first
-    load = max(measure.predict_code(guess, second["vc_final"], second["vbat"]) - 1, 0)
-    print(f"# prediction: code {MID_CODE} gave {first['vc_final']:.4f} V, code {guess} gave "
-          f"{second['vc_final']:.4f} V, load {load}")
+    load = max(measure.predict_code(MID_CODE, first["vc_final"], first["vbat"]) - 1, 0)
+    print(f"# prediction: code {MID_CODE} gave {first['vc_final']:.4f} V, load {load}")
 
     # CYCLES
     table, tops, mins, cpu_cycle = bench.cycle_run(corner, load, workdir)
@@ -50,8 +48,6 @@ def main():
     print(f"control_current_na = {measured['control_current_na']:.2f}")
     print(f"net_gain_nj = {measured['net_gain_nj']:.4f}")
     cpu = time.process_time() - start + first["cpu_s"] + cpu_cycle
-    if second is not first:
-        cpu += second["cpu_s"]
     print(f"cpu_cycle_s = {cpu_cycle:.0f}")
     print(f"cpu_s = {cpu:.0f}")
 

@@ -103,10 +103,11 @@ reset
 let stop_v = $awake_time + 30n
 set stop_time = "$&stop_v"
 * One wake a trial, ended 30 ns after the wake delay. Trials 0 and 1 check that
-* VC_LOW is set at 0.05 VBAT and clear at 0.3 VBAT, the rest bisect. Values
-* that must outlive a trial's plot are kept in shell variables.
+* VC_LOW is set at 0.05 VBAT and clear at 0.3 VBAT, and five more bisect to
+* 0.008 VBAT, a sixth of the margin to either limit. Values that must outlive
+* a trial's plot are kept in shell variables.
 set trial = 0
-repeat 8
+repeat 7
   if $trial = 0
     set level = $low
   else

@@ -14,6 +14,14 @@ whole-macro runs. Cases 14 to 18 come from a further review of the changed plan
 and the locked limits, again worked by hand. Cases 19 to 22 were met while the
 model, the logic bench and the flow were built.
 
+Cases 23 to 31 come from a third review, made after the specification was
+signed off. Two reviewers who had no part in the design read the netlists,
+benches, model, controller, flow and datasheet, and the saved waveforms of
+every corner and mismatch sample of that CI run were read. Cases 32 to 35 come
+from a reading of the plan as changed for cases 23 and 24 and for the drawn
+blocks. Cases 23, 31, 32 and 33 are still open, and the last column names the
+work that will cover them.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 28 20
@@ -210,3 +218,106 @@ model, the logic bench and the flow were built.
      - None yet. The residual current is shared through SD and costs about
        10 pJ a cycle, and the model carries it.
      - The model bench prints ``residual_il_ma``; not a row.
+   * - 23
+     - In two of eight tt mismatch samples the zero-current comparator tripped
+       about 5 mA early, SW rode SN's body diode for 6 to 9 ns, and top-up
+       efficiency fell to 85.3 and 86.4% against 91.1%.
+     - high
+     - A zero-current trim loop, with EARLY read on SW in a window before SD
+       closes (cases 32 and 33 shaped it).
+     - Open. topup prints ``lx_at_sn_off_ma`` for every top-up, and the README
+       gives efficiency and that current for each mismatch sample. The gate on
+       it comes with the zero-current trim.
+   * - 24
+     - A warm start at code 31 from an empty CVAR at ff (4.1 V, 70 C) drove VC
+       to 5.60 V, past the 5.5 V gate rating of the VC devices.
+     - high
+     - The VC-low guard (case 35 gives its form).
+     - guard bench at ff: ``vc_peak_v`` at code 31 from an empty CVAR, row
+       ``vc_peak_empty`` (at most 5.5 V), and ``vc_low_set_empty``.
+   * - 25
+     - The skip run was the first wake after a warm reset, whose decision is
+       ignored anyway, so its code check could not fail, and no run took a
+       counted step after a warm start.
+     - medium
+     - The skip run starts after one counted top-up; a cycle run takes two
+       top-ups after a warm start.
+     - Rows ``skip_code_kept``, ``skip_next_step``, ``warm_second_code`` and
+       ``warm_counted_step``; the planted fault
+       ``skip_hold_cleared_at_wake_fall`` is caught by ``skip_code_kept``.
+   * - 26
+     - The topup bench started from VBAT (Cmin + Cp) and left out the SW charge
+       that SD holds at CVAR(min).
+     - medium
+     - A top-up run starts from a reset: a bench switch holds VC at the cell
+       at CVAR(min) with SD closed, and CVAR then rises for half a vibration
+       period.
+     - topup at every corner prints ``vc_start_v``; the model's remnant uses the
+       VC and SW capacitance measured by its leakage run. The real start is
+       below the old injected one (see the datasheet), not 44 mV above it.
+   * - 27
+     - The model counted only the VBAT_CTL leakage, not SN's leakage from VBAT
+       (13.5 nA at ff), and took the energize offset at a fixed code.
+     - medium
+     - The model bench measures the power stage's VBAT current with SH closed
+       and open, each counted for its half period, and interpolates the offset
+       between codes 8 and 24.
+     - model bench ``leakage_closed_na``, ``leakage_open_na``,
+       ``leakage_pj``; the README sets the model's net gain beside the cycle
+       bench's at the same code.
+   * - 28
+     - The latch's decision depends on the previous one, and no run printed it.
+     - low
+     - The model bench measures it and the loop carries it as hysteresis.
+     - model bench ``latch_memory_mv``.
+   * - 29
+     - SP's on-time limit was never measured against the longest energize
+       phase (ss hot, bias at 0.74 of typical, code 31, CVAR(max) 450 pF).
+     - medium
+     - Measure it in the corner crossings.
+     - The on-time table of doc/crossings.rst (benches/on_time.py).
+   * - 30
+     - The SDC cut every path between the clock groups, so the handshakes were
+       never timed.
+     - low
+     - Each register-to-register crossing is bounded by the shortest gap
+       between its events, without clock latency; VC_LOW joins DECISION and
+       SKIP against READY's fall.
+     - Rows ``flow_slack_slow`` and ``flow_slack_fast``; flow/run.py fails if
+       any crossing has no constrained path.
+   * - 31
+     - The energize comparator's input-pair dummies are separate diffusion
+       islands, so the TAP and VC fingers see different stress.
+     - low
+     - One continuous diffusion per pair row with the dummies at its ends.
+     - Open. It will be redrawn with the other drawn blocks.
+   * - 32
+     - SD closes as SN opens and drives 2 to 5 mA into SW, which hides any
+       smaller residual from EARLY.
+     - high
+     - SD closes a fixed window of about 4 ns after SN opens, and EARLY reads
+       SW inside that window.
+     - Open. It comes with the zero-current trim.
+   * - 33
+     - A 3-bit trim spans 7 mA against about 25 mA of offset and corner
+       spread.
+     - high
+     - A 5-bit trim from mid-range with a halving step.
+     - Open. It comes with the zero-current trim.
+   * - 34
+     - A safe code tied to RST_N would make every warm-started top-up of the
+       benches run at the safe code with its decision ignored.
+     - high
+     - The guard keys on VC at wake, not on reset.
+     - The topup search at every corner (``code_step_ok``) and the row
+       ``vc_low_clear_normal`` (the guard bench's run at code 31 from the
+       remnant of a reset).
+   * - 35
+     - CVAR empties in a pause of the vibration through SN's leakage, and a
+       code settled near 31 then reaches about 5.5 to 5.6 V.
+     - high
+     - VC is compared with about 0.15 VBAT as the wake delay ends; that top-up
+       is limited, VC_LOW is held like SKIP, and the controller ignores the
+       decision and keeps code and step.
+     - Row ``vc_low_threshold`` at every corner and over the mismatch
+       samples; the logic bench's pause cases; the guard bench.

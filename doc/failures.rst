@@ -30,6 +30,18 @@ Bias
 - A pfet longer than 20 um gave "could not find a valid modelname", because the
   kit's bins stop there. The long devices are L = 20 um with a narrower W.
 
+- In one tt mismatch sample of the whole-macro sign-off run, BIAS_READY fell
+  at 240 us and the top-up at 405 us never woke. From about 60 us the ready
+  detector's node sat near 1.5 V and its minimum-length inverter drew 20 to
+  56 uA from VBAT_CTL. The detector's pull-up was half a branch against a
+  degenerated pull-down that carries about 0.42 of a branch at the final
+  current, a margin of 1.2 times, which that sample's mismatch used up. A
+  pull-up W of 2 um moved the sample the wrong way, because W = 1 and 2 um fall
+  in different model bins. The pull-up is now three W = 1 um units over a
+  two-unit diode (0.75 of a branch, a margin of 1.8 times, the trip near 0.2 of
+  the final current), and the same sample's detector sits at 3.48 V.
+  Start-up stays at 44.3 / 50.9 / 38.7 us and the bias draws about 1 nA more.
+
 Energize comparator
 -------------------
 
@@ -84,13 +96,18 @@ Energize comparator
      false solution, no feature of the circuit does, and the whole set would
      cost about 1.4 times the CPU time. Not kept.
 
-  The string is back on res_high_po (w = 0.35 um, l = 3.95 um), with
-  XSTRING_HOLD kept. The res_xhigh_po tap stays open in signoff/pending. Its
-  best result is attempt 2, which met every row in every run but one.
-  A longer body was not tried as a fourth attempt: with the unit's resistance
-  fixed by the code step, a longer unit must also be wider, and the string's
-  capacitance grows with the square of the width, while the extracted tap
-  already settles in 163 ns at ss, code 0.
+  After attempt 3 the string went back to res_high_po (w = 0.35 um,
+  l = 3.95 um), with XSTRING_HOLD kept, and the res_xhigh_po tap stood open in
+  signoff/pending.
+  4. The kit's fixed-width sky130_fd_pr__res_xhigh_po_1p41 (l = 3.28 um) in the
+     schematic as in the extraction. Its body term turns negative only near
+     280 V across a unit. The whole-macro decks hold the time step to about a
+     tenth of 100 ns with PWL corners through the VBAT ramp and for 1 us after
+     the reset release, where the code first switches the tree, and a run is
+     void once a string node leaves VSS - 1 V to VBAT + 1 V. This is a
+     numerical aid against a defect of the kit model, not part of the design.
+     Every string node is labelled in the layout, so the extracted netlist
+     keeps its name. The result is under Benches below and in the README.
 
 Energize comparator layout
 --------------------------
@@ -259,6 +276,22 @@ Benches
   (ss at 4.1 V, and ff devices with high resistors), because the gain never
   fell below its limit before the sweep ended at VBAT. The sweep now runs to
   1.1 VBAT.
+- The first string check used a margin of 0.5 V and voided the tt top-up at
+  code 15. A code change while the string is idle (16 to 15 at the reset
+  release) kicks the string nodes up to 4.03 to 4.07 V for about 20 ns at
+  VBAT = 3.5 V, until the tree's drain junctions clamp them. The same kick
+  reached 4.08 V with the res_high_po string, so it is real and not the
+  model's false solution, which lies at tens to hundreds of volts. The margin
+  is 1 V.
+- The topup bench's first reset opened at CVAR(min) 190 us before the top-up,
+  with CVAR swinging at 2.6 kHz. At ff SN's leakage drains VC for half a period
+  in a real cycle, so that start was about 7 mV high. The reset now opens half
+  a vibration period before the top-up, with CVAR at 1.3 kHz.
+- The real reset starts a top-up 7 mV below the old injected remnant at tt
+  (0.9137 V against 0.9206 V), not 44 mV above it as estimated with 6 pF on
+  SW. The junctions on VC and SW hold less charge over the reset swing than
+  their small-signal capacitance suggests (about 1.2 pF on VC and 1.85 pF on
+  SW, from the model bench's leakage run).
 
 Model
 -----
@@ -282,6 +315,19 @@ Model
   false operating point before it prints any figure. The fault that stands
   wires the zero-current comparator to VC, which moves VC(Final) by 270 mV and
   leaves the tap alone.
+- The latch's memory of its previous decision read 6.3 mV at ff from a
+  staircase strobed every 20 ns. The memory grows with the reset time before
+  the strobe (12.5 mV with 20 ns, 19 mV with 20 us to 200 us at ff). The
+  staircase now waits 20 us before each strobe, with a 1 us step cap.
+- The model's remnant was 25 mV high at tt, because it assumed 4 pF on VC and
+  took an SW capacitance that included the inductor's winding, which SD
+  shorts out at reset. The leakage run now measures the capacitance that the
+  remnant charges, and the model's remnant is within 0.5 mV of the real reset
+  at tt and ss.
+- The model's top-up for the agreement row started from a formula, 13.5 mV
+  below the transistor run's own VC at wake. It now starts from that VC.
+- The leakage run's settling check first allowed 5% plus 10 pA, which let a
+  15% drift at tt's 50 pA pass. It allows 2% plus 1 pA.
 
 Controller
 ----------
@@ -293,3 +339,15 @@ Controller
   bench, and wake and harvest were then high together. TRIG_TOP is now ignored
   while READY is high.
 
+Flow
+----
+
+- ``set_max_delay -datapath_only`` is rejected by the installed OpenSTA
+  (STA-0563). ``-ignore_clock_latency`` stands in for it.
+- With ``set_clock_groups -asynchronous`` in place no crossing path was timed,
+  even with the bounds set, because the groups outrank ``set_max_delay``. The
+  groups were removed, each crossing is bounded, and hold is cut between the
+  clocks.
+- Without the groups, SKIP's two input delays reached the other clock's
+  registers (-386 us of slack against TRIG_MIN, -0.7 ns against READY's fall
+  at ``wake_abort``). Each reference is cut from the other clock's registers.
