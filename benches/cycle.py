@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import harvester_bench as bench  # noqa: E402
 import measure  # noqa: E402
 
-MID_CODE = 16
+START_CODE = 14              # next to the settled pair of every corner
 
 
 def main():
@@ -20,12 +20,12 @@ def main():
 
     # PREDICTION
     # The load is the lower code of the settled pair predicted from one top-up
-    # at mid-code, which gave the same load as a second prediction run at tt,
-    # ss and ff. The controller ignores the decision of the empty first cycle, so
+    # at code 14. From code 16 one prediction run gave the same load as two at
+    # tt, ss and ff. The controller ignores the decision of the empty first cycle, so
     # the measured cycle runs at the loaded code.
-    first = bench.topup_run(corner, MID_CODE, workdir)
-    load = max(measure.predict_code(MID_CODE, first["vc_final"], first["vbat"]) - 1, 0)
-    print(f"# prediction: code {MID_CODE} gave {first['vc_final']:.4f} V, load {load}")
+    first = bench.topup_run(corner, START_CODE, workdir)
+    load = max(measure.predict_code(START_CODE, first["vc_final"], first["vbat"]) - 1, 0)
+    print(f"# prediction: code {START_CODE} gave {first['vc_final']:.4f} V, load {load}")
 
     # CYCLES
     table, tops, mins, cpu_cycle = bench.cycle_run(corner, load, workdir)

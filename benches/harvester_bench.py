@@ -370,10 +370,14 @@ def topup_run(corner, code, workdir):
 
 
 def cycle_run(corner, code, workdir):
-    """Two vibration cycles from the VBAT ramp with an empty CVAR, warm-started at code."""
+    """Two vibration cycles from the VBAT ramp with an empty CVAR, warm-started at code.
+
+    The run ends just after the third TRIG_TOP, which closes the second cycle,
+    before that top-up starts.
+    """
     tops = [CYCLE_START + k * PERIOD for k in range(3)]
     mins = [CYCLE_START + (k + 0.5) * PERIOD for k in range(2)]
-    end = tops[-1] + 1e-6
+    end = tops[-1] + 20e-9
     text = deck(corner, code, tops, mins, end, 0.0, 1.3e3, CYCLE_START, "DATA_FILE")
     table, cpu = simulate(text, workdir, f"cycle_code{code}")
     return table, tops, mins, cpu

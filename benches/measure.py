@@ -96,18 +96,42 @@ def settled_pair(decisions):
 
 
 def next_code(decisions, vc_finals, vbat):
-    """Code to run next in the search for the settled pair."""
-    below = [c for c, above in decisions.items() if not above]
-    above = [c for c, above in decisions.items() if above]
-    if below and above and max(below) + 1 < min(above):
-        return max(below) + 1
+    """Code to run next in the search for the settled pair.
+
+    With both decisions seen, the code just below the crossing interpolated
+    between the nearest codes on each side. With one side only, the crossing is
+    extrapolated from the slope of the two codes nearest it, which a late or
+    early zero-current trip can make half the tap step's, and one code is
+    stepped when there is a single run or no rising slope.
+    """
+    below = sorted(c for c, above in decisions.items() if not above)
+    above = sorted(c for c, above in decisions.items() if above)
+    if below and above and below[-1] + 1 < above[0]:
+        low, high = below[-1], above[0]
+        slope = (vc_finals[high] - vc_finals[low]) / (high - low)
+        crossing = low + (vbat - vc_finals[low]) / slope if slope > 0 else low + 1
+        return int(min(max(np.ceil(crossing - 1e-9) - 1, low + 1), high - 1))
     if below and not above:
-        candidate = max(below) + 1
+        near = below[-2:]
+        step = 1
     elif above and not below:
-        candidate = min(above) - 1
+        near = above[:2][::-1]
+        step = -1
     else:
         nearest = min(decisions, key=lambda c: abs(vc_finals[c] - vbat))
+        near, step = None, 0
         candidate = predict_code(nearest, vc_finals[nearest], vbat)
+    if step:
+        candidate = near[-1] + step
+        if len(near) == 2:
+            slope = (vc_finals[near[1]] - vc_finals[near[0]]) / (near[1] - near[0])
+            if slope > 0:
+                crossing = near[-1] + (vbat - vc_finals[near[-1]]) / slope
+                if step > 0:
+                    candidate = max(int(np.ceil(crossing - 1e-9)), near[-1] + 1)
+                else:
+                    candidate = min(int(np.floor(crossing + 1e-9)), near[-1] - 1)
+        candidate = int(min(max(candidate, 0), CODE_MAX))
     if candidate < 0 or candidate > CODE_MAX or candidate in decisions:
         raise MeasureError(f"no settled pair inside the code range: {sorted(decisions.items())}")
     return candidate

@@ -10,13 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import harvester_bench as bench  # noqa: E402
 import measure  # noqa: E402
 
-MID_CODE = 16
-MAX_TOPUPS = 4
+# The settled pair lay between codes 13 and 15 at every corner, so a search
+# from 14 usually ends in two top-ups. The prediction covers any other pair.
+START_CODE = 14
+MAX_TOPUPS = 5
 
 
 def search(corner, workdir, log):
     runs = {}
-    code = MID_CODE
+    code = START_CODE
     while True:
         if len(runs) == MAX_TOPUPS:
             raise measure.MeasureError(f"no settled pair in {MAX_TOPUPS} top-ups")

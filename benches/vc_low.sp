@@ -103,11 +103,11 @@ reset
 let stop_v = $awake_time + 30n
 set stop_time = "$&stop_v"
 * One wake a trial, ended 30 ns after the wake delay. Trials 0 and 1 check that
-* VC_LOW is set at 0.05 VBAT and clear at 0.3 VBAT, and five more bisect to
-* 0.008 VBAT, a sixth of the margin to either limit. Values that must outlive
-* a trial's plot are kept in shell variables.
+* VC_LOW is set at 0.05 VBAT and clear at 0.3 VBAT, and three more bisect to
+* 0.03 VBAT, under a third of the margin to either limit. Values that must
+* outlive a trial's plot are kept in shell variables.
 set trial = 0
-repeat 7
+repeat 5
   if $trial = 0
     set level = $low
   else
@@ -167,8 +167,9 @@ end
 echo resolution = $&resolution
 
 * CHARGE PER WAKE
-* A whole wake from a normal remnant (0.26 VBAT), with the charge that the
-* guard's devices on VBAT_CTL draw
+* A wake from a normal remnant (0.26 VBAT) up to 30 ns after the guard has
+* decided and switched its string off, with the charge that the guard's
+* devices on VBAT_CTL draw
 let level_v = 0.26*$vbat
 set level = "$&level_v"
 alter vvc dc = $level
@@ -182,7 +183,7 @@ save @m.xpower.xgap.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xpower.xgrp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xpower.xgrp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xpower.xgrp3.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 0.1n 800n 0 2n
+tran 0.1n $stop_time 0 2n
 let guard_current = @m.xpower.xgds.msky130_fd_pr__pfet_g5v0d10v5[id]
 let guard_current = guard_current + @m.xpower.xgt.msky130_fd_pr__pfet_g5v0d10v5[id]
 let guard_current = guard_current + @m.xpower.xgckp.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -191,7 +192,7 @@ let guard_current = guard_current + @m.xpower.xgap.msky130_fd_pr__pfet_g5v0d10v5
 let guard_current = guard_current + @m.xpower.xgrp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let guard_current = guard_current + @m.xpower.xgrp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 let guard_current = guard_current + @m.xpower.xgrp3.msky130_fd_pr__pfet_g5v0d10v5[id]
-meas tran guard_charge integ guard_current from=0 to=800n
+meas tran guard_charge integ guard_current from=0 to=$stop_time
 let guard_charge_pc = guard_charge*1e12
 * VC_LOW may come up either way at the operating point, so it is read from the
 * end of the wake delay on

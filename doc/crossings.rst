@@ -447,7 +447,63 @@ The energize phase, from SP on to the inductor current peak, lasts 79 to
 80 ns in the code 16 runs of all four crossings. The SP limit timer is sized
 at about 1.3 times the energize time with low passives, and at ss_low_rc_hot
 with the coefficient restored its resistor is about 11% lower, which would
-leave about 1.16 times. We did not measure the limit itself.
+leave about 1.16 times. We did not measure the limit itself in that run.
+
+SP on-time limit
+----------------
+
+The longest energize phase comes at code 31 with the largest CVAR(max) of the
+tracking record, 450 pF. benches/on_time.py runs one top-up there from a reset
+at CVAR(min), and a second with 5 nF in place of CVAR, where the tap lies
+about 320 ns away and the limit ends SP. The crossings run adds the
+comparator's extra delay at 0.74 of the typical bias, from the energize
+stand-in, and shortens the limit by the restored temperature coefficient of
+its res_xhigh_po resistor (-2.5e-3/K). Both runs simulate the extracted
+comparator.
+
+.. list-table:: SP on-time at code 31 and CVAR(max) 450 pF
+   :header-rows: 1
+
+   * - Corner
+     - Energize time (ns)
+     - SP limit, simulated / restored (ns)
+     - Margin, restored
+     - Verdict
+   * - ss_hot (3.2 V, 70 C), limit of 440 um
+     - 108.5, 108.6 at 0.74 of typical bias
+     - 189.3 / 169.0
+     - 1.56
+     - pass
+   * - ff (4.1 V, 70 C), limit of 440 um
+     - 101.7, ended by the limit
+     - 101.7 / 90.7
+     -
+     - FAIL
+   * - ff, limit of 580 um
+     - 105.4
+     - 135.2 / 120.6
+     - 1.14
+     - pass
+   * - ss_hot, limit of 580 um
+     - 108.6
+     - 252.4 / 225.3
+     - 2.07
+     - pass
+
+At ss hot the bias simulates at 0.75 of typical, so the stand-in at 0.74 adds
+only 0.1 ns. The case asked for (ss hot, bias at 0.74) left a margin of 1.56,
+but the same runs at ff showed the limit ending the top-up at code 31, because
+the RC timer is shortest there while the LC time hardly moves. The limit's
+resistor went from 440 to 580 um, and the tap now ends that top-up with a
+margin of 1.14 after the coefficient is restored. The first row comes from
+``tools/crossings.py --steps on_time`` on 2026-12-21 at 09:07 UTC, on commit
+a52e87d with the uncommitted tap string, guard and controller work of the
+next commits (build/crossings_on_time/tree.txt lists them), the second from
+``signoff sim crossings/crossings.toml on_time --corner ff`` at commit 1678ab4,
+and the last two from the same command at ff and ss_hot on the circuits of
+the commit that lengthened the limit. Only the on-time bench, not the
+stand-in, was rerun for the last three rows, so their 0.74 column is not
+given.
 
 Outcome
 -------

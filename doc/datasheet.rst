@@ -55,7 +55,8 @@ controller in rtl/controller.sv.
    * - power_stage
      - SP, SN, the back-to-back PMOS harvest switch SH and the damping switch SD
        (SW to VC), their drivers, and the sequencer on VBAT_CTL (wake delay,
-       break-before-make, blanking, strobe after SW settles, on-time limits, skip).
+       break-before-make, blanking, strobe after SW settles, on-time limits, skip)
+       and the VC-low guard.
    * - level_up, level_down
      - Level shifters between VLOGIC and VBAT_CTL.
    * - controller
@@ -120,7 +121,7 @@ One cycle at 3.5 V runs as follows.
 #. TRIG_TOP rises and the controller asserts WAKE. The energize comparator, its
    tap and the fast bias branch are enabled and SD opens.
 #. After the wake delay (about 250 ns at tt), SP connects SW to VBAT. LX and
-   CVAR ring up from VC(min) (0.92 V) until VC crosses the tap. SP opens about
+   CVAR ring up from VC(min) (0.91 V) until VC crosses the tap. SP opens about
    7 ns after the crossing, so VC overshoots the tap by about 260 mV.
 #. SN turns on after a dead time of about 2 ns, during which LX sweeps SW's
    charge into CVAR and SN's body diode carries the current.
@@ -137,6 +138,20 @@ decisions and then dithers between them. The first decision after every reset
 is ignored, because the remnant before it is unknown (an empty CVAR after
 power-up overshoots to about 1.22 VBAT). A warm start (CODE_LOAD high) begins
 at CODE_IN with a step of 1.
+
+A top-up from an empty CVAR (after power-up, or after a pause of the vibration
+in which SN's leakage drains VC through SD) would overshoot, because LX holds
+its full current when VC reaches the tap. Without a guard, code 31 from an
+empty CVAR at ff (4.1 V, 70 C) drove VC to 5.60 V, past the 5.5 V gate rating
+of the devices whose gate is VC. As the wake delay ends, a clocked PMOS-input
+comparator in the power stage compares VC with 0.15 VBAT (from a resistor
+string that is on only while it decides). When VC is below it, SP's on-time is
+cut to about 45 ns at ff (80 ns at ss) by a timer of its own, VC_LOW is held
+like SKIP until the next wake, and the controller ignores that decision and
+keeps code and step. CODE keeps the real code. The next top-up starts from the
+remnant of a real reset, so its decision counts. A normal remnant (about
+0.26 VBAT) leaves the guard off, and a warm start from one runs its loaded code
+at once.
 
 A top-up that finds VC already above the tap at the end of the wake delay is
 skipped: SP and SN do not run, the latch is still strobed so that READY ends
@@ -457,20 +472,29 @@ given.
   through SP's drain junction.
 - **First decision ignored.** The first decision after a reset comes from an
   unknown remnant (an empty CVAR after power-up) and is not counted.
+- **VC-low guard.** A top-up from a near-empty CVAR is limited by a short SP
+  on-time, so that VC stays inside the 5.5 V rating of the g5v0d10v5 gates at
+  every code, and its decision is not counted.
 - **Devices and parasitics.** All analog devices are 5 V g5v0d10v5, because VC
   reaches 1.22 VBAT (5.0 V at 4.1 V) in the first top-up from an empty CVAR.
-  VC carries 4 pF of pad and macro capacitance against the paper's 10 pF, so
-  VC(min) is 0.92 V at 3.5 V against 1.05 V.
-- **Tap resistor.** The specification names res_xhigh_po for the tap string.
-  The string is res_high_po, because the kit's res_xhigh_po model fell into a
-  false solution in whole-macro runs (doc/failures.rst). This stays open as
-  ``tap_resistor`` in signoff/pending.
+  The model bench's leakage run measures about 1.2 pF on VC and 1.85 pF on SW
+  over the reset swing (pads included) against the paper's 10 pF, and with SD
+  joining SW to VC, VC(min) is 0.914 V at 3.5 V (tt) against 1.05 V.
+- **Tap resistor.** The tap string is the kit's fixed-width
+  sky130_fd_pr__res_xhigh_po_1p41 (l = 3.28 um a unit), the device that Magic
+  extracts for a 1.41 um unit. Its model has a false solution with string nodes
+  at hundreds of volts, which Newton once reached during the VBAT ramp. The
+  whole-macro benches therefore hold the time step near a tenth of 100 ns
+  through the VBAT ramp and for 1 us after the reset release, where the code
+  first switches the tree, and void any run in which a string node leaves
+  VSS - 1 V to VBAT + 1 V. This is a numerical aid against a defect of the kit
+  model, not part of the design. It costs about 10% of a top-up run (79 against
+  88 CPU seconds for one run at tt, mismatch sample 2, on this machine), and
+  the saved string nodes cost nothing measurable (doc/failures.rst, attempt 4).
 
 Known limitations
 -----------------
 
-- **Tap resistor.** See above. Three attempts to restore res_xhigh_po are
-  recorded in doc/failures.rst.
 - **Bias spread.** ngspice drops res_xhigh_po's temperature coefficient, so the
   simulated bias spread is 0.79 to 1.34 of typical, against 0.74 to 1.50 with
   the coefficient restored. doc/crossings.rst states the delay, wake and
@@ -479,10 +503,23 @@ Known limitations
   design and draws 53 to 96 uA while enabled against 40 uA (model bench block
   runs), so up to 1.4 mA is left in LX when SN opens. That costs about 10 pJ a
   cycle and no row.
-- **Latch.** Its decision depends on the one before by up to 6.3 mV at ff.
+- **Latch.** After a high decision its threshold lies 19 mV above its
+  threshold after a low one at ff, 7 mV at tt and within 1 mV at ss (model
+  bench, 20 us of reset before each strobe), so it leans away from its last
+  decision. The model carries this as hysteresis.
+- **Tap string kick.** A code change while the string is idle kicks the string
+  nodes up to about 0.6 V above VBAT_CTL for some 20 ns, until the tree's drain
+  junctions clamp them.
 - **Wake delay.** It is about 250 ns at tt (power-stage run) against the plan's
   150 ns, and reaches 478 ns at ss and 4.1 V (doc/crossings.rst). It lengthens
   the comparators' enabled time, which the control current includes.
+- **Controller leakage.** The controller's gates run in Icarus, so no
+  transistor run counts their leakage. The flow bench sums it over the 127
+  cells of the routed netlist from the kit's Liberty: 0.60 nW in
+  sky130_fd_sc_hd__tt_025C_1v80 (0.3 nA from VLOGIC) and 179 nW in
+  sky130_fd_sc_hd__tt_100C_1v80, the hottest library on this machine (about
+  99 nA, at 100 C, past the 70 C range). The 100 C libraries at other
+  process corners give 572 nW (ss, 1.40 V) and 1616 nW (ff, 1.95 V).
 - **Noise.** ngspice has no periodic noise analysis, so the comparator and latch
   noise in the model (0.3 and 0.5 mV rms at tt) are estimates from .noise.
 

@@ -274,8 +274,11 @@ work that will cover them.
      - SP's on-time limit was never measured against the longest energize
        phase (ss hot, bias at 0.74 of typical, code 31, CVAR(max) 450 pF).
      - medium
-     - Measure it in the corner crossings.
-     - The on-time table of doc/crossings.rst (benches/on_time.py).
+     - Measure it in the corner crossings. At ss hot the margin was 1.56,
+       but at ff the limit ended the code 31 top-up, so the limit's resistor
+       was lengthened (margin 1.14 at ff with the coefficient restored).
+     - The on-time table of doc/crossings.rst (benches/on_time.py), outside
+       CI.
    * - 30
      - The SDC cut every path between the clock groups, so the handshakes were
        never timed.

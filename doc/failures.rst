@@ -107,7 +107,10 @@ Energize comparator
      void once a string node leaves VSS - 1 V to VBAT + 1 V. This is a
      numerical aid against a defect of the kit model, not part of the design.
      Every string node is labelled in the layout, so the extracted netlist
-     keeps its name. The result is under Benches below and in the README.
+     keeps its name. The step cap costs about 10% of a top-up run (88
+     against 79 CPU seconds, one run at tt, mismatch sample 2); saving the
+     82 string nodes costs nothing measurable. The result is under Benches
+     below and in the README.
 
 Energize comparator layout
 --------------------------
@@ -189,6 +192,12 @@ Power stage
   with both outputs high. The strobe latch is also reset by BIAS_READY.
 - An SP limit of 80 ns at ff cut into the 80 ns energize phase, because the RC
   timers spread 1.84 times over the corners. The limit is sized at ff (101 ns).
+- SP's on-time limit ended the top-up at code 31 with CVAR(max) 450 pF at ff
+  (101.7 ns against a tap reached at about 105 ns), because the RC timer is
+  shortest at ff while the LC time hardly moves with the corner. The margin
+  was 1.56 at ss hot, the case first checked. The timer's resistor went from
+  440 to 580 um (135 ns at ff, 120.6 ns with the resistor's temperature
+  coefficient restored).
 
 Latch and controller interface
 ------------------------------
@@ -292,6 +301,12 @@ Benches
   SW. The junctions on VC and SW hold less charge over the reset swing than
   their small-signal capacitance suggests (about 1.2 pF on VC and 1.85 pF on
   SW, from the model bench's leakage run).
+- The topup search found no pair in four top-ups in one tt mismatch sample.
+  Its zero-current comparator tripped late, SN opened with LX's current
+  reversed by 5.4 mA, and VC(Final) moved by only 22 mV a code instead of
+  44 mV. The search had stepped one code at a time after its first prediction
+  (16, 20, 21, 22). It now extrapolates the crossing from the two nearest runs
+  on one side and interpolates inside a gap, and may run five top-ups.
 
 Model
 -----

@@ -221,7 +221,7 @@ XEDLBN1 energize_done_b energize_done_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W
 XEDLBN2 energize_done_b energize_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic
 
 * SP ON-TIME LIMIT
-XRSPL sp_on sp_limit_rc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 $ limit 100 ns at ff, 1.3 x the energize time
+XRSPL sp_on sp_limit_rc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=580 $ limit 134 ns at ff, 1.3 x the longest energize (code 31, CVAR(max) 450 pF)
 XCSPL sp_limit_rc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, small to save charge
 XMSPLRST sp_limit_rc sp_on_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast reset
 XMSPLDETP sp_limit_n sp_limit_rc VBAT_CTL VBAT_CTL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow input, long L keeps crowbar under 2 uA

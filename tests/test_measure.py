@@ -76,6 +76,26 @@ def test_settled_pair_in_both_orders():
     assert measure.settled_pair({16: False, 18: True}) is None
 
 
+def test_next_code_extrapolates_a_shallow_slope_in_both_directions():
+    # a late zero-current trip halves VC(Final)'s step per code
+    vc = {16: 3.324, 20: 3.4148}
+    assert measure.next_code({16: False, 20: False}, vc, 3.4997) == 24
+    vc = {16: 3.676, 12: 3.5852}
+    assert measure.next_code({16: True, 12: True}, vc, 3.4997) == 8
+
+
+def test_next_code_interpolates_inside_a_wide_gap():
+    vc = {16: 3.324, 20: 3.4148, 24: 3.5060}
+    assert measure.next_code({16: False, 20: False, 24: True}, vc, 3.4997) == 23
+    vc = {16: 3.324, 20: 3.4148, 24: 3.6000}
+    assert measure.next_code({16: False, 20: False, 24: True}, vc, 3.4997) == 21
+
+
+def test_next_code_steps_when_the_slope_is_not_rising():
+    assert measure.next_code({16: False, 17: False}, {16: 3.45, 17: 3.40}, 3.5) == 18
+    assert measure.next_code({16: True, 15: True}, {16: 3.55, 15: 3.60}, 3.5) == 14
+
+
 def test_next_code_walks_and_fills_gaps():
     assert measure.next_code({16: False, 18: True}, {16: 3.4, 18: 3.55}, 3.5) == 17
     assert measure.next_code({16: False, 17: False}, {16: 3.4, 17: 3.45}, 3.5) == 18
