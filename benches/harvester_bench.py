@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.3e3          # vibration period
 CMAX, CMIN = 391.4e-12, 100e-12
 CP = 4e-12                  # pad and macro capacitance on VC
-RESET_OPEN = 20e-6          # the reset switch opens at CVAR(min), half a period before the top-up
-TOPUP_START = RESET_OPEN + PERIOD / 2
-TOPUP_END = TOPUP_START + 5e-6
+TOPUP_START = 405e-6        # a round time, so that every source puts its corner at the same instant
+TOPUP_END = 410e-6
+RESET_OPEN = TOPUP_START - PERIOD / 2   # the reset switch opens at CVAR(min), half a period before the top-up
 CYCLE_START = 220e-6        # first CVAR maximum of a cycle run
 PACE_STEP = 2e-9            # PWL corner spacing while a top-up runs
 PACE_LENGTH = 1.2e-6
@@ -122,7 +122,7 @@ def pace(windows, length=PACE_LENGTH):
              for k in range(int(RELEASE_WINDOW / SWITCHING_STEP) + 1)]
     fast = [(PACE_STEP, start + k * PACE_STEP) for start in windows for k in range(int(length / PACE_STEP))]
     times = sorted({round(time, 15) for _, time in slow + fast})
-    points += [f"{time:.10g} {1e-3 * (k % 2)}" for k, time in enumerate(times)]
+    points += [f"{time:.9g} {1e-3 * (k % 2)}" for k, time in enumerate(times)]
     return "PWL(" + " ".join(points) + ")"
 
 

@@ -307,6 +307,12 @@ Benches
   44 mV. The search had stepped one code at a time after its first prediction
   (16, 20, 21, 22). It now extrapolates the crossing from the two nearest runs
   on one side and interpolates inside a gap, and may run five top-ups.
+- In the clean-clone CI run the tt top-ups, the tt cycle and the guard run
+  stopped with "timestep too small" at the TRIG_TOP of 404.615 us. The top-up
+  time was RESET_OPEN plus half a period, and the trigger pulse and the step
+  cap's PWL printed it to 9 and 10 digits, which put two corners 0.4 ps
+  apart. The top-up is at 405 us, the reset opens half a period before it,
+  and every PWL prints its times to the same 9 digits.
 
 Model
 -----

@@ -101,7 +101,8 @@ topup bench in the CI run above) shows one top-up at the settled code 14.
 The layout plot (doc/energize_comparator_layout.png, made by
 tools/plot_layout.py from build/gds/energize_comparator.gds) shows the tap
 string along the bottom, the switch tree to the right, and the comparator core
-to the left with the input pair in its own ring.
+to the left with the input pair in its own ring. The string is 86 units of
+sky130_fd_pr__res_xhigh_po_1p41, so the block is now 174 by 58 um.
 
 The corner crossings of the specification's ranges (slow and cold at both
 supplies, fast and hot at low supply, and passives against devices) were run
@@ -110,7 +111,10 @@ string of the second attempt. No block missed a row there. doc/crossings.rst has
 spread with res_xhigh_po's temperature coefficient restored (0.74 to 1.50 of
 typical) beside the simulated one, for the energize delay, the wake delay and
 the control current. The wake delay reaches 478 ns at ss and 4.1 V against the
-plan's 150 ns.
+plan's 150 ns. The crossings run now also measures SP's on-time limit against
+the longest energize phase (code 31, CVAR(max) 450 pF). That showed the limit
+ending the code 31 top-up at ff, and the limit was lengthened (margin 1.14 at
+ff with the resistor's temperature coefficient restored, 2.07 at ss hot).
 
 ## Getting started
 
@@ -146,7 +150,7 @@ from the shared lock. `make crossings` and `make records` are not part of CI.
 |---|---|
 | spice/ | one subcircuit a block, and the top `harvester.spice` that only wires them |
 | rtl/controller.sv | the calibration controller |
-| benches/ | ngspice decks (energize, bias), the whole-macro benches (topup.py, cycle.py, skip.py), the model bench (loop_model.py), the logic bench and reset test (logic.py), off-chip models and the controller's d_cosim wrapper |
+| benches/ | ngspice decks (energize, bias, vc_low), the whole-macro benches (topup.py, cycle.py, skip.py, guard.py, and on_time.py outside CI), the model bench (loop_model.py), the logic bench and reset test (logic.py), off-chip models and the controller's d_cosim wrapper |
 | model/ | the loop model: block runs for its parameters, the power-stage run, one top-up, the loop over cycles and the long records |
 | flow/ | the stock OpenROAD flow of the controller on sky130hd, its SDC and timing script |
 | layout/ | the gdstk script of the drawn energize comparator with its tap |
