@@ -203,7 +203,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one CI run (``.ci/run`` on a clean clone of
-commit 7926460, 2026-12-21), in which ``signoff run`` simulated the benches in
+commit 2add5b2, 2026-12-21), in which ``signoff run`` simulated the benches in
 ngspice 45 with the kit's sky130A models. "Extracted" means the drawn energize
 comparator with its tap, extracted with capacitance. "Schematic" means the
 other blocks as schematics with junction areas and estimated wire loads, the
@@ -222,12 +222,12 @@ taken from block runs at the same corner in the same run.
      - Bench
    * - abs(VC(Final) - VBAT) at the settled code
      - at most 100 mV
-     - 28.8 / 36.7 / 26.2 mV
+     - 38.2 / 27.1 / 39.7 mV
      - schematic, extracted comparator
      - topup
    * - The same, untrimmed mismatch, 8 samples at tt
      - at most 100 mV
-     - 23.6 to 44.2 mV
+     - 29.7 to 38.7 mV
      - schematic, extracted comparator
      - topup
    * - Top-up efficiency with gate drive, VBAT 3.5 V
@@ -237,27 +237,27 @@ taken from block runs at the same corner in the same run.
      - topup
    * - Harvested energy over dC VBAT^2
      - at least 95%
-     - 99.7 / 98.8 / 99.0%
+     - 99.77 / 98.85 / 98.97%
      - schematic, extracted comparator
      - cycle
    * - Average control current over one cycle, VBAT 3.5 V
      - at most 100 nA
-     - 61.8 nA at tt
+     - 62.9 nA at tt
      - schematic, extracted comparator
      - cycle
    * - Net energy of one whole cycle
      - above 0 nJ
-     - 0.947 / 0.771 / 1.253 nJ
+     - 0.943 / 0.768 / 1.248 nJ
      - schematic, extracted comparator
      - cycle
    * - Energize comparator delay, 100 mV overdrive, slow corner
      - at most 6 ns
-     - 5.26 ns (code 0), 4.82 ns (code 31), at ss
+     - 5.23 ns (code 0), 4.81 ns (code 31), at ss
      - extracted
      - energize
    * - Bias start-up from the VBAT ramp
      - at most 200 us
-     - 44.5 / 50.9 / 38.8 us
+     - 44.3 / 50.9 / 38.7 us
      - schematic
      - bias
    * - Peak return ratio of the bias loop
@@ -267,17 +267,17 @@ taken from block runs at the same corner in the same run.
      - bias
    * - Net gain per cycle at the settled code, VBAT 3.5 V
      - at least 0.1 nJ (stretch 0.5 nJ)
-     - 0.930 / 0.933 / 0.900 nJ
+     - 0.932 / 0.934 / 0.873 nJ
      - model
      - model
    * - abs(VC(Final) of the model - VC(Final) of the transistors)
      - at most 40 mV
-     - 5.4 / 5.6 / 7.6 mV (code 15)
+     - 1.9 / 1.6 / 0.7 mV (codes 15 / 14 / 15)
      - model against schematic, extracted comparator
      - model
    * - Failed checks of the logic bench
      - 0
-     - 0 of 1703
+     - 0 of 2517
      - RTL in Icarus
      - logic
    * - Outputs unknown after reset
@@ -292,16 +292,27 @@ taken from block runs at the same corner in the same run.
      - flow
    * - Worst setup or hold slack, 5% derate, slow / fast
      - at least 0 ns
-     - 0.948 / 0.286 ns (both hold)
+     - 0.860 / 0.259 ns (both hold), with every clock-domain crossing bounded
      - sky130hd, OpenROAD
      - flow
 
-The project adds two rows of its own for a skipped top-up at tt: the wake
-lasts 0.31 us (at most 2 us) and the control current over that cycle is
-39.6 nA (at most 100 nA). Both configurations in signoff/ end SIGNOFF PASS
-in that run, and the four planted faults (a pair finger on VC and a tail width
-in the drawn comparator, DECISION taken at READY's rise in the controller, and
-the zero-current comparator wired to VC) are each caught.
+The project adds rows of its own, all met in that run:
+
+- a skipped top-up at tt: the wake lasts 0.31 us (at most 2 us) and the
+  control current over that cycle is 41.2 nA (at most 100 nA); the skip
+  follows a counted top-up, keeps the code (step 0) and the next top-up
+  steps it by exactly 1;
+- a warm start at tt, ss and ff: the second top-up runs at the loaded code
+  and steps it by exactly 1;
+- the VC-low guard: its threshold is 0.159 of VBAT at tt, ss and ff and 0.128
+  to 0.159 over the mismatch samples (between 0.1 and 0.2, found to 0.031),
+  code 31 from an empty CVAR at ff peaks at 2.80 V (at most 5.5 V) with
+  VC_LOW set, and code 31 from a reset leaves VC_LOW clear.
+
+Both configurations in signoff/ end SIGNOFF PASS in that run, and the five
+planted faults (a pair finger on VC and a tail width in the drawn comparator,
+DECISION taken at READY's rise in the controller, the zero-current comparator
+wired to VC, and the SKIP hold cleared at wake's fall) are each caught.
 
 The benches also print the following figures, which no row holds.
 
@@ -315,20 +326,32 @@ The benches also print the following figures, which no row holds.
    * - Settled code pair
      - 14-15 / 13-14 / 14-15
      - schematic (topup)
+   * - VC at the start of a top-up, from a reset at CVAR(min)
+     - 0.914 / 0.836 / 1.060 V
+     - schematic (topup)
+   * - LX current when SN opens, at the settled pair
+     - 1.49 / 1.65 / -0.34 mA (-5.90 to 8.40 over the tt samples)
+     - schematic (topup)
+   * - Power-stage leakage from VBAT, SH closed / open
+     - 0.60 / 0.05 nA at tt, 21.5 / 0.54 nA at ff
+     - schematic (model bench leakage run)
+   * - Latch memory of the previous decision
+     - 7 / -1 / 19 mV
+     - schematic (model bench)
    * - Cycles from mid-code to the settled pair
      - 4 / 4 / 4
      - model
    * - VC past the tap when SP opens
-     - 261 / 266 / 281 mV
+     - 263 / 267 / 284 mV
      - model
    * - Delay from the tap crossing to SP off
      - about 7 ns at tt
      - schematic (power-stage run)
    * - LX current left when SN opens
-     - 1.32 / 1.43 / -0.03 mA
+     - 1.33 / 1.48 / -0.04 mA
      - model
    * - Average control current
-     - 59.8 / 59.9 / 75.7 nA
+     - 60.3 / 62.0 / 76.8 nA
      - model
    * - Peak inductor current
      - 14.7 mA at tt
@@ -344,9 +367,10 @@ Typical curves
 
 .. figure:: topup_tt.png
 
-   One top-up at tt, code 14: VC, SW, the tap and STROBE after WAKE, and the
-   inductor current. Made by tools/plot_topup.py from the tt run of the topup
-   bench in the CI run above (schematic, extracted comparator).
+   One top-up at tt, code 14, from a reset at CVAR(min): VC, SW, the tap and
+   STROBE after WAKE, and the inductor current. Made by tools/plot_topup.py
+   from the tt run of the topup bench in the CI run above (schematic,
+   extracted comparator).
 
 .. figure:: model_settling.png
 
@@ -368,13 +392,15 @@ Typical curves
 
 .. figure:: energize_comparator_layout.png
 
-   The drawn energize comparator, 156 by 58 um: the tap string along the
+   The drawn energize comparator, 174 by 58 um: the tap string along the
    bottom, the switch tree to the right and the core to the left with the input
    pair in its own ring. Made by tools/plot_layout.py from
    build/gds/energize_comparator.gds.
 
-``make records`` was run at commit 994a0a7, whose model is the one above, and
-the plots were redrawn at 7926460 from the parameters it saved. It ran the
+``make records`` was run at commit 994a0a7, and the plots were redrawn at
+7926460 from the parameters it saved. That model had no VBAT leakage, no latch
+memory and the older remnant, and the records were not run again with the
+repaired model of the table above (``make records`` still runs with it). It ran the
 model bench at tt, ss and ff and at VBAT 3.2, 3.5, 3.8 and 4.1 V (tt devices
 and temperature) and wrote build/model/records/records.txt:
 
