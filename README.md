@@ -50,7 +50,7 @@ corner in the same run.
 | Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.1 / 91.5 / 90.9% | tt / ss / ff | schematic, extracted comparator | topup |
 | Harvested energy over dC VBAT^2 | at least 95% | 99.77 / 98.85 / 98.97% | tt / ss / ff | schematic, extracted comparator | cycle |
 | Net energy of one cycle | at least 0 nJ | 0.943 / 0.768 / 1.248 nJ | tt / ss / ff | schematic, extracted comparator | cycle |
-| Average control current | at most 100 nA | 62.9 nA (64.3 at ss, 80.9 at ff) | tt | schematic, extracted comparator | cycle |
+| Average control current, with the controller's gates in Icarus (their leakage below) | at most 100 nA | 62.9 nA (64.3 at ss, 80.9 at ff) | tt | schematic, extracted comparator | cycle |
 | Energize comparator delay, 100 mV overdrive | at most 6 ns | 5.23 / 4.81 ns | ss, code 0 / 31 | extracted | energize |
 | Bias start-up from the VBAT ramp | at most 200 us | 44.3 / 50.9 / 38.7 us | tt / ss / ff | schematic | bias |
 | Peak return ratio of the bias loop | at most 0.8 | 0.31 / 0.30 / 0.32 | tt / ss / ff | schematic | bias |
@@ -114,7 +114,8 @@ The model's net gain at the cycle bench's own code, beside the cycle bench
 | ss | 13 | 0.768 nJ | 0.759 nJ |
 | ff | 14 | 1.248 nJ | 1.237 nJ |
 
-The model counts the power stage's VBAT leakage with SH closed and open for
+The model settles on the topup bench's pair at every corner (14-15, 13-14 and
+14-15 at tt, ss and ff). It counts the power stage's VBAT leakage with SH closed and open for
 its half period each (0.60 / 0.05 nA at tt, 21.5 / 0.54 nA at ff, 34.7 pJ a
 cycle at ff), the latch's memory of its previous decision as hysteresis (7 /
 -1 / 19 mV), and starts each cycle from the remnant of the measured VC and SW
