@@ -15,16 +15,6 @@ import measure  # noqa: E402
 CODE = 31
 
 
-def peak(time, signal, t0, t1):
-    """Largest value of signal from t0 to t1."""
-    if not t0 < t1:
-        raise measure.MeasureError(f"empty window {t0:g} to {t1:g}")
-    inside = (time >= t0) & (time <= t1)
-    if not np.any(inside):
-        raise measure.MeasureError(f"no samples from {t0:g} to {t1:g}")
-    return float(np.max(signal[inside]))
-
-
 def guard_figures(table, corner):
     """VC peak, VC_LOW and the SP on-time of the first top-up of a run."""
     t, half = table["time"], corner.vdd / 2
@@ -38,13 +28,13 @@ def guard_figures(table, corner):
         raise measure.MeasureError("SH closed before READY fell")
 
     # the bond wire rings, so the pin and the package node can each be the higher
-    vc_peak = max(peak(t, table["vc_pin"], t_wake, t_closed), peak(t, table["vc"], t_wake, t_closed))
+    vc_peak = max(measure.peak(t, table["vc_pin"], t_wake, t_closed)[1], measure.peak(t, table["vc"], t_wake, t_closed)[1])
     return {
         "vc_start_v": measure.value_at(t, table["vc"], t_wake),
         "vc_peak_v": vc_peak,
         "vc_low": int(measure.value_at(t, table["vc_low"], t_ready_fall) > half),
         "sp_on_ns": 1e9 * (t_sp_off - t_sp_on),
-        "peak_il_ma": 1e3 * peak(t, np.abs(table["i_lx"]), t_wake, t_closed),
+        "peak_il_ma": 1e3 * measure.peak(t, np.abs(table["i_lx"]), t_wake, t_closed)[1],
         "vbat_v": measure.value_at(t, table["vbat"], t_sp_on),
     }
 

@@ -137,6 +137,17 @@ def next_code(decisions, vc_finals, vbat):
     return candidate
 
 
+def peak(time, signal, t0, t1):
+    """Largest value of signal from t0 to t1, and its time."""
+    if not t0 < t1:
+        raise MeasureError(f"empty window {t0:g} to {t1:g}")
+    inside = (time >= t0) & (time <= t1)
+    if not np.any(inside):
+        raise MeasureError(f"no samples from {t0:g} to {t1:g}")
+    k = int(np.argmax(np.where(inside, signal, -np.inf)))
+    return float(time[k]), float(signal[k])
+
+
 def worst(values, key=abs):
     """The value of largest magnitude (or largest key)."""
     if not values:

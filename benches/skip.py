@@ -20,17 +20,6 @@ PACE_LENGTH = 0.7e-6        # SH closes 0.36 us after a skipped top and 0.48 us 
 DEPTH_CHANGE = (2e-6, 4e-6)  # after the skipped top, where CVAR is within 0.03% of its maximum
 
 
-def peak(time, signal, t0, t1):
-    """Largest value of signal from t0 to t1, and its time."""
-    if not t0 < t1:
-        raise measure.MeasureError(f"empty window {t0:g} to {t1:g}")
-    inside = (time >= t0) & (time <= t1)
-    if not np.any(inside):
-        raise measure.MeasureError(f"no samples from {t0:g} to {t1:g}")
-    k = int(np.argmax(np.where(inside, signal, -np.inf)))
-    return float(time[k]), float(signal[k])
-
-
 def window(table, t0):
     """The part of a run from t0 on."""
     keep = table["time"] >= t0
@@ -49,13 +38,13 @@ def skip_figures(table, corner, tops, min_time, loaded_code):
     if not t_wake < t_ready < t_wake_end < t_ready_fall < t_closed < tops[1]:
         raise measure.MeasureError("wake, READY and SH out of order after the skip")
 
-    _, il_peak = peak(t, np.abs(table["i_lx"]), t_wake, t_wake_end)
+    _, il_peak = measure.peak(t, np.abs(table["i_lx"]), t_wake, t_wake_end)
     if il_peak > SKIPPED_IL:
         raise measure.MeasureError(f"{1e3 * il_peak:.1f} mA in LX: the first top-up was not skipped")
     held = (t >= t_wake_end) & (t <= t_ready_fall)
     skip_held = bool(np.all(table["skip"][held] > half)) and measure.value_at(t, table["skip"], t_ready_fall) > half
 
-    t_peak, vc_peak = peak(t, table["vc"], t_closed, t_open)
+    t_peak, vc_peak = measure.peak(t, table["vc"], t_closed, t_open)
     vbat_peak = measure.value_at(t, table["vbat"], t_peak)
     period = tops[1] - tops[0]
     control_charge = (measure.integral(t, table["i_ctl"], tops[0], tops[1])

@@ -89,10 +89,10 @@ def test_sh_closing_before_ready_falls_fails():
 def test_peak_stays_in_its_window():
     time = np.linspace(0, 1, 1001)
     signal = np.sin(2 * np.pi * time)
-    assert skip.peak(time, signal, 0.0, 1.0) == pytest.approx((0.25, 1.0), abs=1e-3)
-    assert skip.peak(time, signal, 0.3, 0.6) == pytest.approx((0.3, np.sin(0.6 * np.pi)), abs=1e-3)
+    assert measure.peak(time, signal, 0.0, 1.0) == pytest.approx((0.25, 1.0), abs=1e-3)
+    assert measure.peak(time, signal, 0.3, 0.6) == pytest.approx((0.3, np.sin(0.6 * np.pi)), abs=1e-3)
     with pytest.raises(measure.MeasureError):
-        skip.peak(time, signal, 0.6, 0.6)
+        measure.peak(time, signal, 0.6, 0.6)
 
 
 def test_window_keeps_every_vector():
