@@ -48,6 +48,9 @@ def main():
     for run in runs["early"]["runs"]:
         log(f"EARLY {'set' if run['early'] else 'clear'} at {1e3 * run['residual_a']:.3f} mA at SN off, "
             f"SW down to {run['sw_min_v']:.3f} V, VC {run['vc_v']:.3f} V")
+    log(f"SD closes {1e9 * p.sn_off_to_sd:.2f} ns and the strobe comes {1e9 * p.sn_off_to_strobe:.1f} ns "
+        f"after SN opens; SD carries {1e3 * p.sd_current(1.0):.2f} mA with SW 1 V above VC, and SP "
+        f"{1e3 * p.clamp_current(p.vbat + 0.8):.2f} mA back to the cell with SW 0.8 V above VBAT")
     stage = runs["power_stage"]
     beside = topup.topup(p, power_stage.CODE, power_stage.TRIM, stage["v_start_v"])
     log(f"power-stage run at code {power_stage.CODE}, trim {power_stage.TRIM}: "
@@ -55,7 +58,8 @@ def main():
         f"model {1e3 * beside.residual_current:.2f} mA, EARLY {'set' if topup.early(p, beside) else 'clear'}")
 
     # BOTH LOOPS FROM A COLD START
-    record = loop.run(p, CYCLES)
+    # after power-up CVAR is empty, and the guarded first top-up steps neither loop
+    record = loop.run(p, CYCLES, v_start=0.0)
     log("codes " + " ".join(str(code) for code in record.codes))
     log("trims " + " ".join(str(trim) for trim in record.trims))
     pair, settle, trims, trim_settle = settling(record)

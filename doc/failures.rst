@@ -563,6 +563,25 @@ Model
   below the transistor run's own VC at wake. It now starts from that VC.
 - The leakage run's settling check first allowed 5% plus 10 pA, which let a
   15% drift at tt's 50 pA pass. It allows 2% plus 1 pA.
+- At ff the model read VC(Final) 197.5 mV above the transistors at code 16
+  and trim 16 from a reset at CVAR(min), where the first counted decision
+  after power-up is taken (3.932 V against 4.129 V, ``signoff sim`` of the
+  model bench on caeb516; 12.9 mV at tt, 0.7 mV at ss). The mid trim trips
+  about eight codes late at ff, SN opens with -4.7 mA in LX, and that current
+  lifts SW to about 5.0 V, where SP conducts back into the cell, for some
+  40 ns. The model shared only SW's charge with VC and spent the current's
+  energy in SD. It now rings SW after SN opens through SN's body diode, SP's
+  reverse conduction and SD, from a block run of the idle power stage with SW
+  ramped past both rails, with SD closing and the strobe at the power-stage
+  run's times. The agreement there is 3.3 / 3.2 / 21.1 mV at tt / ss / ff
+  (``make records``, schematic, on the commit that added the ring).
+- The first clamp run swept SW at DC. At ss and 3.5 V some points fell into
+  the res_xhigh_po model's false solution, with early_det at 176 kV and
+  0.19 mA out of the EARLY detector into SW, and the run failed its check that
+  every current rises with SW. The operating point itself was false there.
+  SW is now ramped down to -0.9 V and back up to VBAT + 1.2 V in a transient,
+  the ramp down pulls early_det out, and only the ramp up is kept, with every
+  res_xhigh_po node of the power stage checked on it.
 
 Controller
 ----------

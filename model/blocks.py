@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+import harvester_bench
 import measure
 import simcache
 from harvester_bench import Corner
@@ -948,6 +951,108 @@ def leakage_figures(figures, vdd, remnant):
     }
 
 
+# SW CLAMPS AND SD
+
+CLAMP_LOW = -0.9                # V of SW, well onto SN's body diode
+CLAMP_ABOVE = 1.2               # V of SW above VBAT, well onto SP's reverse conduction
+CLAMP_STEP = 0.02               # V between the points kept
+# SW is ramped rather than swept at DC: a DC sweep at ss and 3.5 V jumped
+# into the res_xhigh_po model's false solution at some points, with 0.19 mA
+# out of the EARLY detector into SW. The operating point there has early_det
+# at 176 kV too, and SW's first ramp down to VSS pulls it out, so only the
+# ramp up is kept and checked. At 0.3 V/us SW's own capacitance takes about
+# 1 uA.
+CLAMP_HOLD = 1e-6
+CLAMP_DOWN = 5e-6
+CLAMP_UP = 20e-6
+CLAMP_NAMES = ("sw", "i_sw", "i_vc", "bias_ready")
+
+
+def sw_clamp(corner, workdir):
+    """Currents of the idle power stage with SW ramped from below VSS to above VBAT and VC held at VBAT.
+
+    The current into SW leaves the SW and VC pair through SN's body diode and
+    SP, or crosses to VC through SD, which is closed while idle as it is after
+    SN opens. With SH open, VC's own leakage is some nA.
+    """
+    vdd = corner.vdd
+    nodes = leakage_instance(netlist_ports("power_stage"))
+    outputs = "\n".join(f"Cw_{node} {node} 0 10f" for node in nodes if node.upper() in LEAKAGE_OUTPUTS)
+    resistors = harvester_bench.resistor_nodes((("xpower", "power_stage"),))
+    data = Path(workdir) / "block_clamp.txt"
+    ramp = [(0, vdd), (CLAMP_HOLD, vdd), (CLAMP_HOLD + CLAMP_DOWN, CLAMP_LOW),
+            (2 * CLAMP_HOLD + CLAMP_DOWN, CLAMP_LOW), (2 * CLAMP_HOLD + CLAMP_DOWN + CLAMP_UP, vdd + CLAMP_ABOVE)]
+    text = f"""{header("SW clamp and SD block run")}
+{rails(corner)}
+* BIAS
+Vi_bias vbat bias_ctl 0
+Rwake wake 0 1k noisy=0
+Xbias bias_ctl 0 wake nbias pbias nfast pfast bias_ready bias
+Cw_nfast nfast 0 20f
+Cw_pfast pfast 0 20f
+
+* CONTROL
+* idle with SH open, as after a top-up until SH closes
+Rharvest harvest 0 1k noisy=0
+Rtrip trip 0 1k noisy=0
+Rzero zero 0 1k noisy=0
+
+* VC AND SW
+Vvc vc 0 {vdd}
+Vsw sw 0 {pwl(ramp)}
+
+* DUT
+Vi_power vbat power 0
+Vi_stage vbat stage_ctl 0
+Xpower {" ".join(nodes)} power_stage
+{outputs}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sw) i(vsw) i(vvc) v(bias_ready) {" ".join(f"v({node})" for node in resistors)}
+tran 10n {ramp[-1][0]:.6g} 0 40n
+let i_sw = -i(vsw)
+let i_vc = i(vvc)
+wrdata {data} v(sw) i_sw i_vc v(bias_ready) {" ".join(f"v({node})" for node in resistors)}
+{CPU}
+.endc
+.end
+"""
+    figures, _ = simulate(text, workdir, "block_clamp", [])
+    table = measure.load_table(data, list(CLAMP_NAMES) + resistors)
+    rising = table["time"] >= 2 * CLAMP_HOLD + CLAMP_DOWN
+    for node in resistors:
+        low, high = table[node][rising].min(), table[node][rising].max()
+        if low < -harvester_bench.STRING_MARGIN or high > vdd + harvester_bench.STRING_MARGIN:
+            raise measure.MeasureError(f"block_clamp: {node} reached {low:.3g} to {high:.3g} V on the ramp up, "
+                                       "the res_xhigh_po model's false solution")
+    return {**clamp_figures({name: table[name][rising] for name in CLAMP_NAMES}, vdd), "cpu_s": figures["cpu_s"]}
+
+
+def clamp_figures(table, vdd):
+    """SW, the current that leaves the pair through the clamps and SD's current into VC, at every
+    CLAMP_STEP of SW."""
+    if np.any(table["bias_ready"] < vdd / 2):
+        raise measure.MeasureError("block_clamp: BIAS_READY low, the bias core is off")
+    sw = table["sw"]
+    if np.any(np.diff(sw) <= 0):
+        raise measure.MeasureError("block_clamp: SW does not rise through the ramp")
+    if sw[0] > CLAMP_LOW + CLAMP_STEP or sw[-1] < vdd + CLAMP_ABOVE - CLAMP_STEP:
+        raise measure.MeasureError(f"block_clamp: the ramp covers {sw[0]:.3g} to {sw[-1]:.3g} V only")
+    points = np.arange(sw[0], sw[-1], CLAMP_STEP)
+    into_sw, sd = np.interp(points, sw, table["i_sw"]), np.interp(points, sw, table["i_vc"])
+    # SD must carry the current of a closed switch, some hundred ohms, across a volt
+    above = float(np.interp(vdd + 1.0, points, sd))
+    if not 0.1e-3 < above < 10e-3:
+        raise measure.MeasureError(f"block_clamp: SD carries {1e3 * above:.3g} mA with SW a volt above VC")
+    lost = into_sw - sd
+    if np.any(np.diff(lost) < -1e-6) or np.any(np.diff(sd) < -1e-6):
+        raise measure.MeasureError("block_clamp: a current falls as SW rises")
+    return {"sw_v": points.tolist(), "lost_a": lost.tolist(), "sd_a": sd.tolist()}
+
+
 # BIAS
 
 def bias(corner, workdir):
@@ -983,6 +1088,7 @@ BLOCKS = {
     "strobed_latch": strobed_latch,
     "shifters": shifters,
     "power_leakage": power_leakage,
+    "sw_clamp": sw_clamp,
     "bias": bias,
 }
 

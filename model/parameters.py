@@ -1,6 +1,9 @@
 """Parameters of the loop model, each taken from a block run at the corner being modelled."""
 
 from dataclasses import asdict, dataclass
+from functools import cached_property
+
+import numpy as np
 
 from model import blocks, circuit, loop, power_stage
 
@@ -8,6 +11,15 @@ from model import blocks, circuit, loop, power_stage
 def between(x, x_low, y_low, x_high, y_high):
     """Linear interpolation, and extrapolation, through two points."""
     return y_low + (y_high - y_low) * (x - x_low) / (x_high - x_low)
+
+
+def extended(x, xs, ys):
+    """Linear interpolation in a table, extended past its ends along the end segments."""
+    if x < xs[0]:
+        return between(x, xs[0], ys[0], xs[1], ys[1])
+    if x > xs[-1]:
+        return between(x, xs[-2], ys[-2], xs[-1], ys[-1])
+    return float(np.interp(x, xs, ys))
 
 
 @dataclass
@@ -36,6 +48,13 @@ class Parameters:
     zero_to_sn_off: float
     early_current: float        # LX current at SN off above which EARLY sets
     drive_charge: float         # from VBAT into the gate drivers, one top-up
+    sn_off_to_sd: float         # SN off to SD closing
+    sn_off_to_strobe: float
+
+    # SW clamps and SD, idle power stage with VC at VBAT
+    clamp_sw: list              # SW of each point
+    clamp_lost: list            # out of SW to the cell through SP (positive) or from VSS through SN (negative)
+    clamp_sd: list              # through SD into VC
 
     # latch
     latch_offset: float         # VC - VBAT at which DECISION flips
@@ -60,6 +79,20 @@ class Parameters:
 
     def zero_threshold(self, trim):
         return self.zero_thresholds[trim]
+
+    @cached_property
+    def clamp_table(self):
+        return np.array(self.clamp_sw), np.array(self.clamp_lost), np.array(self.clamp_sd)
+
+    def clamp_current(self, sw):
+        """Current out of SW through SP and SN's body diode."""
+        points, lost, _ = self.clamp_table
+        return extended(sw, points, lost)
+
+    def sd_current(self, across):
+        """Current through SD into VC with SW `across` above VC."""
+        points, _, sd = self.clamp_table
+        return extended(across + self.vbat, points, sd)
 
     def energize_offset(self, code):
         """Offset at a code, linear in code between the two measured ones."""
@@ -87,6 +120,8 @@ def from_runs(corner, workdir, log=print):
     cpu["energize_comparator"] = energize["cpu_s"]
     leakage = blocks.power_leakage(corner, workdir)
     cpu["power_leakage"] = leakage["cpu_s"]
+    clamp = blocks.sw_clamp(corner, workdir)
+    cpu["sw_clamp"] = clamp["cpu_s"]
 
     # the power-stage run starts from the loop's own remnant
     low, high = blocks.OFFSET_CODES
@@ -129,6 +164,8 @@ def from_runs(corner, workdir, log=print):
         zero_thresholds=zero["thresholds_v"], zero_delay=zero["delay_s"],
         zero_to_sn_off=stage["zero_to_sn_off_s"], early_current=early["threshold_a"],
         drive_charge=stage["drive_charge_c"],
+        sn_off_to_sd=stage["sn_off_to_sd_s"], sn_off_to_strobe=stage["sn_off_to_strobe_s"],
+        clamp_sw=clamp["sw_v"], clamp_lost=clamp["lost_a"], clamp_sd=clamp["sd_a"],
         latch_offset=latch["offset_v"], latch_noise=latch["noise_v"], latch_memory=latch["memory_v"],
         idle_current=idle, wake_charge=wake, shifter_charge=shifting,
         leakage_closed=leakage["closed_a"], leakage_open=leakage["open_a"], drain_open=leakage["drain_a"],

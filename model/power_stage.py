@@ -40,6 +40,7 @@ VECTORS = {
     "early": "v(early_h)",
     "sp_gate": "v(xpower.sp_gate)",
     "sn_gate": "v(xpower.sn_gate)",
+    "sd_gate": "v(xpower.sd_gate)",
     "i_spa": "@m.xpower.xspa.msky130_fd_pr__pfet_g5v0d10v5[id]",
     "i_spb": "@m.xpower.xspb.msky130_fd_pr__pfet_g5v0d10v5[id]",
     "i_sn": "@m.xpower.xsn.msky130_fd_pr__nfet_g5v0d10v5[id]",
@@ -220,11 +221,13 @@ def figures(table, vdd, v_trip):
     t_sn_on = first_level(t, table["sn_gate"], half, "rise", t_sp_off)
     t_zero = first_level(t, table["zero"], half, "rise", t_sn_on)
     t_sn_off = first_level(t, table["sn_gate"], half, "fall", t_zero)
+    t_sd_on = first_level(t, table["sd_gate"], half, "fall", t_sn_off)
     t_strobe = first_level(t, table["strobe"], half, "rise", t_sn_off)
     t_ready = first_level(t, table["ready"], half, "rise", t_strobe)
     t_en_off = first_level(t, table["en_energize"], half, "fall", t_sp_on)
     t_wake_on = first_level(t, table["wake"], half, "rise", 0)
-    if not t_wake_on < t_sp_on < t_trip_crossing < t_sp_off < t_sn_on < t_zero < t_sn_off < t_strobe < t_ready:
+    if not (t_wake_on < t_sp_on < t_trip_crossing < t_sp_off < t_sn_on < t_zero < t_sn_off < t_sd_on < t_strobe
+            < t_ready):
         raise measure.MeasureError("power-stage events out of order")
 
     # SP resistance near the current peak
@@ -262,6 +265,7 @@ def figures(table, vdd, v_trip):
         "dead_time_s": t_sn_on - t_sp_off,
         "zero_to_sn_off_s": t_sn_off - t_zero,
         "wake_to_sn_off_s": t_sn_off - t_wake_on,
+        "sn_off_to_sd_s": t_sd_on - t_sn_off,
         "sn_off_to_strobe_s": t_strobe - t_sn_off,
         "strobe_to_ready_s": t_ready - t_strobe,
         "wake_to_ready_s": t_ready - t_wake_on,

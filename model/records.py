@@ -120,7 +120,7 @@ def vbat_sweep(sweep, out, cvar_gains):
     lines = ["VBAT (V)  settled pair  cycles to settle  error (mV)  net gain (nJ)"]
     gains = []
     for vbat, p in sweep.items():
-        record = loop.run(p, SWEEP_CYCLES)
+        record = loop.run(p, SWEEP_CYCLES, v_start=0.0)
         settled = record.cycles[-loop.SETTLE_WINDOW:]
         worst = max(abs(c.vc_final - p.vbat) for c in settled)
         gains.append(1e9 * record.settled_net())

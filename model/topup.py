@@ -1,4 +1,4 @@
-"""One top-up: the energize and de-energize phases of LX and CVAR, then the SW charge shared through SD."""
+"""One top-up: the energize and de-energize phases of LX and CVAR, then SW's ring through its clamps and SD until the strobe."""
 
 from dataclasses import dataclass
 
@@ -20,16 +20,17 @@ class TopUp:
     peak_current: float
     residual_current: float  # LX current when SN opens
     sp_charge: float        # through SP from the cell, SW charging included
+    returned_charge: float  # back to the cell through SP after SN opens
     energize_time: float
     deenergize_time: float
 
 
-def phase(equations, state, duration=None, event=None):
+def phase(equations, state, duration=None, event=None, method="RK45"):
     """Integrates one phase, until `duration` has passed or `event` crosses zero."""
     if event is not None:
         event.terminal = True
     span = duration if duration is not None else 2e-6
-    result = solve_ivp(equations, (0, span), state, events=event, max_step=MAX_STEP, **TOLERANCES)
+    result = solve_ivp(equations, (0, span), state, events=event, max_step=MAX_STEP, method=method, **TOLERANCES)
     if not result.success:
         raise RuntimeError(f"phase did not integrate: {result.message}")
     if event is not None and duration is None:
@@ -46,7 +47,7 @@ def topup(p, code, trim, v_start, cvar=circuit.CVAR_MAX, trip_noise=0.0):
     r_loop = circuit.R_L + 2 * circuit.R_BOND
     v_trip = p.tap(code) + p.energize_offset(code) + trip_noise
     if v_start >= v_trip:
-        return TopUp(v_start, True, v_start, 0.0, 0.0, 0.0, 0.0, 0.0)
+        return TopUp(v_start, True, v_start, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
 
     # ENERGIZE
     # SP charges SW from VC to VBAT, then LX and CVAR ring up from the cell
@@ -113,14 +114,34 @@ def topup(p, code, trim, v_start, cvar=circuit.CVAR_MAX, trip_noise=0.0):
     (vc, i), _ = phase(deenergize, [vc, i], duration=t_seen - t_zero + p.zero_to_sn_off)
     deenergize_time = p.dead_time + t_seen + p.zero_to_sn_off
 
-    # SHARE THROUGH SD
-    # LX and SD move charge only between SW and VC, so the pair ends at one
-    # voltage with their summed charge, and the residual current's energy is
-    # spent in SD.
-    sw = -i * p.r_sn
-    vc_final = (c * vc + p.c_sw * sw) / (c + p.c_sw)
+    # AFTER SN OPENS
+    vc_final, returned = after_sn_off(p, c, vc, i)
     return TopUp(float(vc_final), False, float(vc_sp_off), float(peak), float(i), float(sp_charge),
-                 float(energize_time), float(deenergize_time))
+                 float(returned), float(energize_time), float(deenergize_time))
+
+
+def after_sn_off(p, c, vc, i):
+    """VC at the strobe and the charge returned to the cell, from SN opening with i in LX.
+
+    LX's current rings SW up from VSS until SD closes and joins it to VC. SN's
+    body diode holds SW above about -0.7 V, and SP conducts from SW back into
+    the cell once SW is near a threshold above VBAT, so a reversed current (a
+    late trip) returns charge from CVAR to the cell until it dies in SP and SD.
+    """
+    r_loop = circuit.R_L + 2 * circuit.R_BOND
+
+    def ring(closed):
+        def equations(t, y):
+            vc, i, sw, _ = y
+            sd = p.sd_current(sw - vc) if closed else 0.0
+            lost = p.clamp_current(sw)
+            to_cell = lost if sw > p.vbat / 2 else 0.0
+            return [(i + sd) / c, (sw - vc - i * r_loop) / circuit.L, -(i + sd + lost) / p.c_sw, to_cell]
+        return equations
+
+    state, _ = phase(ring(False), [vc, i, -i * p.r_sn, 0.0], duration=p.sn_off_to_sd, method="LSODA")
+    state, _ = phase(ring(True), state, duration=p.sn_off_to_strobe - p.sn_off_to_sd, method="LSODA")
+    return state[0], state[3]
 
 
 def early(p, top):
@@ -129,10 +150,10 @@ def early(p, top):
 
 
 def drawn_energy(p, top):
-    """Energy from the cell for one top-up: SP's charge and the gate drive, both at VBAT."""
+    """Energy from the cell for one top-up: SP's charge and the gate drive less what SP returns, all at VBAT."""
     if top.skipped:
         return 0.0
-    return p.vbat * (top.sp_charge + p.drive_charge)
+    return p.vbat * (top.sp_charge + p.drive_charge - top.returned_charge)
 
 
 def delivered_energy(p, top, v_start, cvar=circuit.CVAR_MAX):

@@ -10,7 +10,7 @@ import loop_model  # noqa: E402
 import measure  # noqa: E402
 from model import circuit, loop, power_stage  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
-from model.topup import BLANKING, early, ideal_slope, topup  # noqa: E402
+from model.topup import BLANKING, after_sn_off, early, ideal_slope, topup  # noqa: E402
 
 VBAT = 3.5
 MID = 16
@@ -18,13 +18,20 @@ MID = 16
 RAMP = [-0.020 + 0.001 * trim for trim in range(32)]
 
 
+def clamps(vbat=VBAT, r_sd=650.0, drop=0.7, r_on=5.0):
+    """SW clamp tables of an SD resistor and two diodes of a fixed drop and on-resistance."""
+    sw = np.arange(-1.0, vbat + 1.5, 0.01)
+    lost = np.maximum(sw - vbat - drop, 0) / r_on + np.minimum(sw + drop, 0) / r_on
+    return {"clamp_sw": sw.tolist(), "clamp_lost": lost.tolist(), "clamp_sd": ((sw - vbat) / r_sd).tolist()}
+
+
 def lossless():
     return Parameters(
         vbat=VBAT, vlogic=1.8, tap_low=0.5 * VBAT, tap_high=0.9 * VBAT, offset_code_low=8, offset_code_high=24,
         energize_offset_low=0.0, energize_offset_high=0.0,
-        energize_noise=0.0, trip_to_sp_off=0.0, r_sp=0.0, r_sn=1e-3, c_sw=1e-18, v_diode=0.7,
+        energize_noise=0.0, trip_to_sp_off=0.0, r_sp=0.0, r_sn=1e-3, c_sw=1e-15, v_diode=0.7,
         dead_time=0.0, zero_thresholds=[0.0] * 32, zero_delay=0.0, zero_to_sn_off=0.0, early_current=0.8e-3,
-        drive_charge=0.0,
+        drive_charge=0.0, sn_off_to_sd=4e-9, sn_off_to_strobe=50e-9, **clamps(),
         latch_offset=0.0, latch_noise=0.0, latch_memory=0.0, idle_current=0.0, wake_charge=0.0,
         shifter_charge=0.0, leakage_closed=0.0, leakage_open=0.0, drain_open=0.0, c_vc=circuit.C_VC,
         c_sw_reset=0.0)
@@ -72,6 +79,44 @@ def test_sw_charge_is_shared_with_vc(monkeypatch):
     with_sw = topup(replace(lossless(), dead_time=2e-9, c_sw=4e-12), 12, MID, 0.9)
     assert with_sw.vc_final < no_sw.vc_final
     assert with_sw.vc_final > no_sw.vc_final * c / (c + 4e-12) - 0.005
+
+
+def test_pair_keeps_its_charge_less_what_returns_to_the_cell(monkeypatch):
+    without_esr(monkeypatch)
+    # SD closes long before the strobe, so SW ends at VC
+    p = replace(lossy(), sn_off_to_strobe=300e-9)
+    c = circuit.CVAR_MAX + circuit.C_VC
+    for current in (-4e-3, -1e-3):
+        vc, returned = after_sn_off(p, c, VBAT, current)
+        assert returned > 0
+        sw = -current * p.r_sn
+        assert vc == pytest.approx((c * VBAT + p.c_sw * sw - returned) / (c + p.c_sw), abs=0.2e-3)
+
+
+def test_reversed_current_returns_its_energy_over_the_clamp(monkeypatch):
+    without_esr(monkeypatch)
+    # VC is stiff and SD stays open, so LX rings SW up from VSS to the clamp
+    # at VBAT + 0.7 V and then empties into the cell across 0.7 V
+    p = replace(lossy(), sn_off_to_sd=300e-9, sn_off_to_strobe=300.001e-9, **clamps(r_on=1.0))
+    current = -4e-3
+    sw = -current * p.r_sn
+    at_clamp = current ** 2 + p.c_sw / circuit.L * ((sw - VBAT) ** 2 - 0.7 ** 2)
+    vc, returned = after_sn_off(p, 1e-6, VBAT, current)
+    assert returned == pytest.approx(circuit.L * at_clamp / (2 * 0.7), rel=0.03)
+    assert vc == pytest.approx(VBAT - returned / 1e-6, abs=1e-4)
+
+
+def test_late_trip_lowers_the_final_by_the_returned_charge(monkeypatch):
+    without_esr(monkeypatch)
+    p = replace(lossy(), zero_thresholds=RAMP, r_sn=2.0, sn_off_to_strobe=300e-9)
+    on_time, late = topup(p, 12, 20, 0.9), topup(p, 12, 28, 0.9)
+    assert on_time.returned_charge < 1e-12 < late.returned_charge
+    assert late.residual_current == pytest.approx(-4e-3, abs=0.2e-3)
+    # without the clamps the pair keeps that charge
+    kept = topup(replace(p, **clamps(drop=100.0)), 12, 28, 0.9)
+    assert kept.returned_charge == 0.0
+    c = circuit.CVAR_MAX + circuit.C_VC + p.c_sw
+    assert kept.vc_final - late.vc_final == pytest.approx(late.returned_charge / c, rel=0.01)
 
 
 def test_zero_threshold_sets_the_residual_current(monkeypatch):
@@ -386,14 +431,15 @@ def synthetic_run():
              "wake": step(wake), "trip": step(t_cross + 5e-9), "zero": step(t_zero, t_sn_off + 2e-9),
              "en_energize": step(wake, wake + 210e-9), "en_zero": step(t_sn_on, t_sn_off), "strobe": step(t_strobe),
              "ready": step(t_ready), "skip": zeros, "early": step(t_sn_off + 3e-9),
-             "sp_gate": vdd - step(t_sp_on, t_sp_off), "sn_gate": step(t_sn_on, t_sn_off), "i_spa": i_sp / 2,
+             "sp_gate": vdd - step(t_sp_on, t_sp_off), "sn_gate": step(t_sn_on, t_sn_off),
+             "sd_gate": vdd - step(t_sn_off + 3e-9), "i_spa": i_sp / 2,
              "i_spb": i_sp / 2, "i_sn": zeros}
     for name in power_stage.DRIVERS_FROM_VBAT:
         table[f"i_{name}"] = np.full_like(t, 1e-6)
     for name in power_stage.SUPPLIES:
         table[f"i_ctl_{name}"] = np.full_like(t, 2e-6)
     known = {"trip_to_sp_off_s": t_sp_off - t_cross, "dead_time_s": t_sn_on - t_sp_off,
-             "zero_to_sn_off_s": t_sn_off - t_zero, "r_sp_ohm": r_sp, "r_sn_ohm": r_sn, "c_sw_f": c_sw,
+             "zero_to_sn_off_s": t_sn_off - t_zero, "sn_off_to_sd_s": 3e-9, "r_sp_ohm": r_sp, "r_sn_ohm": r_sn, "c_sw_f": c_sw,
              "v_diode_v": 0.75}
     return table, known
 

@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -325,3 +326,36 @@ def test_runs_need_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(measure.MeasureError, match="SIGNOFF_HEADER"):
         blocks.header("title")
+
+
+# SW CLAMPS AND SD
+def clamp_ramp(vdd=3.5, r_sd=650.0, drop=0.7, r_on=10.0):
+    """A ramp of SW with SD of r_sd to VC at VBAT and two diodes of a fixed drop and on-resistance."""
+    sw = np.linspace(blocks.CLAMP_LOW, vdd + blocks.CLAMP_ABOVE, 400)
+    sd = (sw - vdd) / r_sd
+    lost = np.maximum(sw - vdd - drop, 0) / r_on + np.minimum(sw + drop, 0) / r_on
+    return {"sw": sw, "i_sw": sd + lost, "i_vc": sd, "bias_ready": np.full_like(sw, vdd)}
+
+
+def test_clamp_figures_split_sd_from_the_clamps():
+    figures = blocks.clamp_figures(clamp_ramp(), 3.5)
+    sw, lost, sd = (np.array(figures[name]) for name in ("sw_v", "lost_a", "sd_a"))
+    assert np.all(np.diff(sw) == pytest.approx(blocks.CLAMP_STEP))
+    assert np.interp(4.5, sw, sd) == pytest.approx(1.0 / 650, rel=1e-3)
+    assert np.interp(4.5, sw, lost) == pytest.approx(0.3 / 10, rel=1e-3)
+    assert np.interp(-0.8, sw, lost) == pytest.approx(-0.1 / 10, rel=1e-3)
+    assert np.interp(2.0, sw, lost) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.update(bias_ready=np.zeros_like(t["sw"])), "BIAS_READY low"),
+    (lambda t: t.update({name: t[name][:200] for name in t}), "covers"),
+    (lambda t: t.update(i_vc=t["i_vc"] * 1e-3, i_sw=t["i_sw"] - 0.999 * t["i_vc"]), "SD carries"),
+    (lambda t: t.update(i_sw=t["i_sw"] - np.where(t["sw"] > 2.0, 1e-4, 0.0)), "falls as SW rises"),
+    (lambda t: t.update(sw=t["sw"][::-1]), "does not rise"),
+])
+def test_clamp_figures_refuse_a_broken_ramp(change, message):
+    table = clamp_ramp()
+    change(table)
+    with pytest.raises(measure.MeasureError, match=message):
+        blocks.clamp_figures(table, 3.5)
