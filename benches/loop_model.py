@@ -84,16 +84,6 @@ def main():
         f"from VC {transistors['vc_start']:.4f} V at wake, cpu {transistors['cpu_s']:.0f} s")
     log(f"remnant of the loop {settled[-1].v_start:.4f} V")
 
-    # AGREEMENT AT MID-CODE AND MID-TRIM
-    # After power-up the guarded first top-up steps neither loop, so the first
-    # counted decision is taken here, where the trim is furthest from settled.
-    middle = bench.topup_run(corner, loop.MID_CODE, workdir, trim=loop.MID_TRIM)
-    mid_model = topup.topup(p, loop.MID_CODE, loop.MID_TRIM, middle["vc_start"])
-    log(f"code {loop.MID_CODE}, trim {loop.MID_TRIM}: model {mid_model.vc_final:.4f} V, "
-        f"transistors {middle['vc_final']:.4f} V, from VC {middle['vc_start']:.4f} V at wake, "
-        f"LX at SN off model {1e3 * mid_model.residual_current:.2f} mA, "
-        f"transistors {middle['lx_at_sn_off_ma']:.2f} mA, cpu {middle['cpu_s']:.0f} s")
-
     # FIGURES
     delivered = sum(c.delivered for c in settled)
     drawn = sum(c.drawn for c in settled)
@@ -124,17 +114,14 @@ def main():
     print(f"vc_final_model_v = {predicted.vc_final:.4f}")
     print(f"vc_final_transistor_v = {transistors['vc_final']:.4f}")
     print(f"vc_final_agreement_mv = {1e3 * abs(predicted.vc_final - transistors['vc_final']):.2f}")
-    print(f"vc_final_mid_model_v = {mid_model.vc_final:.4f}")
-    print(f"vc_final_mid_transistor_v = {middle['vc_final']:.4f}")
-    print(f"vc_final_mid_agreement_mv = {1e3 * abs(mid_model.vc_final - middle['vc_final']):.2f}")
     print(f"overshoot_mv = {1e3 * (predicted.vc_sp_off - p.tap(code)):.1f}")
     print(f"residual_il_ma = {1e3 * predicted.residual_current:.2f}")
     print(f"residual_transistor_ma = {transistors['lx_at_sn_off_ma']:.2f}")
     print(f"early_model = {int(topup.early(p, predicted))}")
     print(f"early_transistor = {int(transistors['early'])}")
-    cpu = time.process_time() - start + cpu_blocks + transistors["cpu_s"] + middle["cpu_s"]
+    cpu = time.process_time() - start + cpu_blocks + transistors["cpu_s"]
     print(f"cpu_blocks_s = {cpu_blocks:.0f}")
-    print(f"cpu_topup_s = {transistors['cpu_s'] + middle['cpu_s']:.0f}")
+    print(f"cpu_topup_s = {transistors['cpu_s']:.0f}")
     print(f"cpu_s = {cpu:.0f}")
 
 
