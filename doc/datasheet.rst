@@ -146,11 +146,12 @@ One cycle at 3.5 V runs as follows.
    and CVAR rises to its maximum with VC floating down to VC(min).
 
 The search starts at code 16 with a step of 8 and halves the step after each
-decision, so it reaches the settled pair of neighbouring codes in four
-decisions and then dithers between them. The first decision after every reset
-is ignored, because the remnant before it is unknown (an empty CVAR after
-power-up overshoots to about 1.22 VBAT). A warm start (CODE_LOAD high) begins
-at CODE_IN with a step of 1.
+decision, and then dithers between the settled pair of neighbouring codes. A
+decision taken before the trim has settled can send the code the wrong way,
+and the search then walks back one code at a time. The first decision after
+every reset is ignored, because the remnant before it is unknown (an empty
+CVAR after power-up overshoots to about 1.22 VBAT). A warm start (CODE_LOAD
+high) begins at CODE_IN with a step of 1.
 
 A top-up from an empty CVAR (after power-up, or after a pause of the vibration
 in which SN's leakage drains VC through SD) would overshoot, because LX holds
@@ -232,7 +233,8 @@ by a second slow loop beside the energize loop.
 - Settled, the trim dithers between the trim at which EARLY clears and the
   next earlier one, so the residual stays between about one trim step below
   EARLY's threshold and one step above it. The energize loop absorbs each trim
-  step, which moves VC(Final) by a few mV.
+  step, which also moves VC(Final), so the settled error depends on which
+  trim each code of the settled pair sits on.
 
 A top-up that finds VC already above the tap at the end of the wake delay is
 skipped: SP and SN do not run, the latch is still strobed so that READY ends
@@ -294,7 +296,9 @@ with capacitance. "Schematic" means the
 other blocks as schematics with junction areas and estimated wire loads, the
 controller running in Icarus through d_cosim, and the off-chip parts of the
 application circuit below. "Model" means model/ in Python with every parameter
-taken from block runs at the same corner in the same run.
+taken from block runs at the same corner in the same run. The model rows, and
+the model figures in the second table, are from the clean-clone CI run of
+83af4cb (2026-12-22), after the model gained SW's ring after SN opens.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +309,9 @@ taken from block runs at the same corner in the same run.
      - tt / ss / ff
      - Source
      - Bench
-   * - abs(VC(Final) - VBAT) at the settled code and trim
+   * - abs(VC(Final) - VBAT) at the settled code and trim, each code of the
+       pair on one trim of EARLY's boundary; the loops can also settle with
+       the trims swapped, which this figure does not cover
      - at most 100 mV
      - 43.6 / 21.0 / 30.2 mV
      - schematic, extracted comparator
@@ -352,12 +358,12 @@ taken from block runs at the same corner in the same run.
      - bias
    * - Net gain per cycle at the settled code, VBAT 3.5 V
      - at least 0.1 nJ (stretch 0.5 nJ)
-     - 0.936 / 0.933 / 0.879 nJ
+     - 0.932 / 0.938 / 0.863 nJ
      - model
      - model
    * - abs(VC(Final) of the model - VC(Final) of the transistors)
      - at most 40 mV
-     - 1.65 / 1.14 / 8.17 mV at 3.2 to 4.1 V, at the topup bench's start code and trim
+     - 2.57 / 1.48 / 9.32 mV at the topup bench's start code and trim
      - model against schematic, extracted comparator
      - model
    * - Failed checks of the logic bench
@@ -408,7 +414,11 @@ The project adds rows of its own, all met in that run:
   late trip of -3 mA (early bench at tt);
 - the drawn zero-current comparator trips at -0.35 mA at mid-trim at ss
   (-6 to 2 mA), and its static trip steps by at least 0.19 mA between
-  adjacent trims at tt, ss and ff (at least 0.1 mA).
+  adjacent trims at tt, ss and ff (at least 0.1 mA);
+- the model agrees with the transistors on VC(Final) within 4.10 / 1.21 /
+  17.07 mV at code 16 and trim 16 from a reset at CVAR(min), where the first
+  counted decision after power-up is taken (at most 40 mV, model_mid bench,
+  CI run of 83af4cb).
 
 In that run all three configurations end SIGNOFF PASS. The six planted faults (a pair finger on VC and a tail
 width in the drawn energize comparator, two trim bits swapped in the drawn
@@ -443,8 +453,9 @@ The benches also print the following figures, which no row holds.
    * - Latch memory of the previous decision
      - 7 / -1 / 19 mV
      - schematic (model bench)
-   * - Cycles from mid-code to the settled pair, code / trim
-     - 6 / 4 / 4 and 5 / 3 / 4
+   * - Cycles from power-up until the code and the trim stay in their pairs,
+       the guarded top-up included
+     - 4 / 4 / 7 and 4 / 4 / 5
      - model
    * - VC past the tap when SP opens
      - 261 / 267 / 282 mV
@@ -453,19 +464,20 @@ The benches also print the following figures, which no row holds.
      - about 7 ns at tt
      - schematic (power-stage run)
    * - LX current left when SN opens, worst of the settled trim pair
-     - 1.14 / 0.68 / 1.57 mA
+     - 1.07 / 0.75 / 1.51 mA
      - model
    * - Average control current
-     - 59.5 / 64.0 / 75.2 nA
+     - 61.3 / 64.2 / 75.1 nA
      - model
    * - Peak inductor current
      - 14.7 mA at tt
      - schematic (topup)
 
-The model's control current is within 2 nA of the cycle bench's at tt. It
-counts the bias, each block's charge during the wake from the power-stage run,
-and the shifters' charge from their own run. The controller's own gates run in
-Icarus and are not counted, in the cycle bench either.
+The model's control current at tt is 5.0 nA below the cycle bench's (66.3 nA
+in the same run). It counts the bias, each block's charge during the wake
+from the power-stage run, and the shifters' charge from their own run. The
+controller's own gates run in Icarus and are not counted, in the cycle bench
+either.
 
 Typical curves
 --------------
@@ -513,13 +525,13 @@ Typical curves
    pair in its own ring. Made by tools/plot_layout.py from
    build/gds/energize_comparator.gds.
 
-The records were made by the commands of ``make records`` (with two runs at
-a time) on the netlists of commit 7eb3515, before the zero-current
-comparator's reference grew to 104 um and before the EARLY detector's
-pull-up changed model. They ran the model bench at tt, ss and ff and at VBAT
-3.2, 3.5, 3.8 and 4.1 V (tt devices and temperature); the run at ss and 3.5 V
-failed on the false res_xhigh_po solution that 4cbbf56 mends, and the records
-use none of it. model.records wrote records.txt:
+The records were made by ``make records`` on the tree of commit 617635a,
+which ran the model bench at tt, ss and ff and at VBAT 3.2, 3.5, 3.8 and
+4.1 V (tt devices and temperature), and model.records wrote records.txt. Each
+cold start and each VBAT record starts from power-up with an empty CVAR, whose
+guarded top-up steps neither loop. The cycles to settle count the top-ups
+before the code (or the trim) stays inside its pair, the guarded one
+included.
 
 .. list-table::
    :header-rows: 1
@@ -530,21 +542,26 @@ use none of it. model.records wrote records.txt:
      - Cycles to settle, code / trim
      - Net gain
    * - Cold start at tt, ss, ff
-     - 13-14, 14-15 / 13-14, 17-18 / 14-15, 8-9
-     - 4 / 4, 4 / 4, 4 / 5
-     - 0.941 / 0.768 / 1.235 nJ
+     - 14-15, 14-15 / 13-14, 17-18 / 14-15, 7-8
+     - 4 / 4, 4 / 4, 7 / 5
+     - 0.939 / 0.767 / 1.227 nJ
    * - VBAT 3.2 / 3.5 / 3.8 / 4.1 V
-     - 14-15 / 13-14 / 13-14 / 13-14
-     - 4 / 4 / 4 / 4 (code)
-     - 0.771 / 0.941 / 1.124 / 1.322 nJ
+     - 14-15 / 14-15 / 13-14 / 13-14
+     - 4 / 4 / 4 / 8 (code)
+     - 0.772 / 0.939 / 1.122 / 1.317 nJ
    * - CVAR(max) 300 / 375 / 450 pF at 3.5 V
      - 17-18 / 14-15 / 12-13
      -
-     - 0.484 / 0.857 / 1.238 nJ
+     - 0.486 / 0.858 / 1.240 nJ
 
-From a cold start both loops settle together at every corner, and the code
-does not walk while the trim moves. In the settled cycles of every record,
-abs(VC(Final) - VBAT) stays under 48 mV.
+The first counted decision is taken at code 16 and mid trim. At tt and ss,
+and at 3.2 to 3.8 V, it says above and the code settles within four cycles.
+At ff, and at tt and 4.1 V, the mid trim trips late, SP returns charge from
+CVAR to the cell after SN opens, and VC(Final) ends 146 mV (ff) and 29 mV (tt
+and 4.1 V) below VBAT. The code then steps up to 24 and walks back one code
+at a time while the trim settles, through codes 16, 16, 24, 20, 18, 17, 16,
+15 and 14 at ff, where the trim settles two cycles before the code. In the
+settled cycles of every record, abs(VC(Final) - VBAT) stays under 47 mV.
 
 Application circuit
 -------------------

@@ -404,6 +404,12 @@ and the last column names the work that will cover each.
      - AMP presets nothing. It is converted inside the wake delay and
        discarded after a VC-low top-up, a restart or a top with SH closed.
      - Open: the amplitude bench.
+   * - 44
+     - Model bench, ff: at code 16 and trim 16 the model kept charge that
+       SP returns after a late trip, 197 mV above the transistors.
+     - medium
+     - The model rings SW through its clamps and SD.
+     - Row model_agreement_mid.
 
 The lesser points of the fourth review are covered as follows.
 

@@ -574,7 +574,7 @@ Model
   reverse conduction and SD, from a block run of the idle power stage with SW
   ramped past both rails, with SD closing and the strobe at the power-stage
   run's times. The agreement there is 3.3 / 3.2 / 21.1 mV at tt / ss / ff
-  (``make records``, schematic, on the commit that added the ring).
+  (``make records`` on the tree of 617635a, schematic).
 - The first clamp run swept SW at DC. At ss and 3.5 V some points fell into
   the res_xhigh_po model's false solution, with early_det at 176 kV and
   0.19 mA out of the EARLY detector into SW, and the run failed its check that

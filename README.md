@@ -45,12 +45,15 @@ vibration period earlier. The corners are tt (3.5 V, 27 C), ss (3.2 V, 0 C,
 high resistors and capacitors) and ff (4.1 V, 70 C, low). Mismatch is 8 seeded
 samples at tt. The model rows come from model/ in Python, whose parameters the
 model bench takes from block runs at the same corner in the same run. The
+three model rows are from the clean-clone CI run of 83af4cb (2026-12-22),
+after the model gained SW's ring after SN opens, and the other rows are from
+the run of edcefd4. The
 whole-macro runs are not exactly repeatable (doc/failures.rst, Benches): the
 same deck has given figures a few mV and a few ns apart.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| VC(Final) error at the settled code and trim | at most 100 mV | 43.6 / 21.0 / 30.2 mV | tt / ss / ff | schematic, extracted comparators | topup |
+| VC(Final) error at the settled code and trim, each code of the pair on one trim of EARLY's boundary; the loops can also settle with the trims swapped, which this figure does not cover | at most 100 mV | 43.6 / 21.0 / 30.2 mV | tt / ss / ff | schematic, extracted comparators | topup |
 | VC(Final) error, untrimmed offsets, trimmed zero-current comparator | at most 100 mV | 22.2 to 56.1 mV | tt, 8 samples | schematic, extracted comparators | topup |
 | Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.40 / 91.43 / 91.16% | tt / ss / ff | schematic, extracted comparators | topup |
 | Top-up efficiency at each sample's settled code and trim (own row) | at least 90% | 91.27 to 91.39% | tt, 8 samples | schematic, extracted comparators | topup |
@@ -69,8 +72,9 @@ same deck has given figures a few mV and a few ns apart.
 | Bias start-up from the VBAT ramp | at most 200 us | 44.3 / 50.9 / 38.7 us | tt / ss / ff | schematic | bias |
 | Peak return ratio of the bias loop | at most 0.8 | 0.31 / 0.30 / 0.32 | tt / ss / ff | schematic | bias |
 | BIAS_READY after the bias core has settled within 5% (own row) | at least 0 us | 27.8 / 32.5 / 22.9 us | tt / ss / ff | schematic | bias |
-| Net gain per cycle at the settled code and trim, VBAT 3.5 V | at least 0.1 nJ (stretch 0.5 nJ) | 0.936 / 0.933 / 0.879 nJ | tt / ss / ff | model | model |
-| VC(Final) of the model against the transistors, at the topup bench's start code and trim | at most 40 mV | 1.65 / 1.14 / 8.17 mV | tt / ss / ff | model, schematic | model |
+| Net gain per cycle at the settled code and trim, VBAT 3.5 V | at least 0.1 nJ (stretch 0.5 nJ) | 0.932 / 0.938 / 0.863 nJ | tt / ss / ff | model | model |
+| VC(Final) of the model against the transistors, at the topup bench's start code and trim | at most 40 mV | 2.57 / 1.48 / 9.32 mV | tt / ss / ff | model, schematic | model |
+| The same at code 16 and trim 16 from a reset at CVAR(min), where the first counted decision after power-up is taken (own row) | at most 40 mV | 4.10 / 1.21 / 17.07 mV | tt / ss / ff | model, schematic | model_mid |
 | Failed checks of the logic bench | 0 | 0 of 5234 | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | RTL in Icarus | logic |
 | Routing and antenna violations | 0 | 0 | | stock OpenROAD flow, sky130hd | flow |
@@ -135,27 +139,45 @@ part of the design. With corners 500 ns apart a faulted top-up stalled where
 the reset switch closes (doc/failures.rst, Benches).
 
 The model's net gain at the cycle bench's own code and the model's settled
-trim, beside the cycle bench at its loaded code and trim (same run):
+trim, beside the cycle bench at its loaded code and trim (CI run of 83af4cb):
 
 | Corner | Code | Cycle bench (schematic) | Model |
 |---|---|---|---|
-| tt | 14 | 0.944 nJ (trim 14) | 0.940 nJ (trim 14) |
-| ss | 13 | 0.776 nJ (trim 17) | 0.763 nJ (trim 18) |
-| ff | 14 | 1.232 nJ (trim 10) | 1.232 nJ (trim 8) |
+| tt | 14 | 0.943 nJ (trim 14) | 0.935 nJ (trim 14) |
+| ss | 13 | 0.777 nJ (trim 17) | 0.762 nJ (trim 18) |
+| ff | 14 | 1.233 nJ (trim 10) | 1.232 nJ (trim 8) |
 
-From a cold start the model settles both loops together at every corner: the
-code in 6 / 4 / 4 cycles and the trim in 5 / 3 / 4, with the
-code pair 14-15 / 13-14 / 14-15 and the trim pair 13-14 / 16-17 / 7-8 at tt / ss / ff, against
-14-15 / 13-14 / 14-15 and 13-14 / 16-17 / 8-9 in the topup bench. The model takes the current at which
-EARLY sets (0.73 / 0.59 / 1.03 mA) from its own run of the power stage with the
-comparator, and the comparator's threshold at all 32 trims from one block run.
-It counts the power stage's VBAT leakage with SH closed and open for its half
-period each, the latch's memory of its previous decision as hysteresis (7 / -1
-/ 19 mV), and starts each cycle from the remnant of the measured VC and SW
-capacitance (1.2 and 1.85 pF), 0.914 V at tt. The agreement row compares the
-model with the topup bench's first top-up (code 14 at the start trim 14 / 17 /
-8), which lies next to the settled pair and trim at every corner, so that run
-is shared.
+The model bench starts both loops as the chip starts after power-up, from an
+empty CVAR whose guarded top-up steps neither loop, so the first counted
+decision is taken at code 16 and mid trim. In the same run the code stays in
+its settled pair after 4 / 4 / 7 cycles and the trim after 4 / 4 / 5 at tt /
+ss / ff, the guarded top-up included, with the code pair 14-15 / 13-14 /
+14-15 and the trim pair 13-14 / 17-18 / 7-8, against 14-15 / 13-14 / 13-14
+and 13-14 / 16-17 / 8-9 in the topup bench. At tt and ss both loops settle
+together. At ff the mid trim trips about eight codes late, and the first
+counted decision says below, so the code steps up to 24 and walks back one
+code at a time while the trim settles: codes 16 (guarded), 16, 24, 20, 18,
+17, 16, 15, 14 and trims 16, 16, 8, 4, 6, 7, 8, 7, 8.
+
+The model takes the current at which EARLY sets (0.73 / 0.60 / 1.03 mA) from
+its own run of the power stage with the comparator, and the comparator's
+threshold at all 32 trims from one block run. After SN opens it rings SW
+through SN's body diode, SP's reverse conduction and SD until the strobe,
+with their currents from a block run of the idle power stage (SW ramped from
+-0.9 V to VBAT + 1.2 V, VC at VBAT) and SD's closing and the strobe timed
+from the power-stage run (SD closes 3.7 / 5.0 / 2.8 ns after SN opens). A
+late trip returns charge from CVAR to the cell there: at code 16 and trim 16
+at ff, with -4.5 mA left in LX, 67 pC in the model and VC(Final) 147 mV
+below VBAT. It counts the power stage's VBAT leakage with SH closed and open
+for its half period each, the latch's memory of its previous decision as
+hysteresis (7 / -1 / 19 mV), and starts each cycle from the remnant of the
+measured VC and SW capacitance (1.2 and 1.85 pF), 0.914 V at tt. The first
+agreement row compares the model with the topup bench's first top-up (code
+14 at the start trim 14 / 17 / 8), which lies next to the settled pair and
+trim at every corner, so that run is shared. The second, in a bench of its
+own (model_mid) that reuses the model bench's block runs, compares it with a
+top-up at code 16 and trim 16 from the same reset, paced by that first
+top-up.
 
 Top-up efficiency and the current left in LX when SN opens, for each mismatch
 sample at its settled code and trim (topup bench, same run; the current is a
@@ -180,8 +202,9 @@ The settled trims are the pair at which EARLY turns from set (the lower
 trim) to clear, and the settled codes are a pair of adjacent codes with both
 decisions among the top-ups on those two trims. That is the cycle the two
 loops settle into: each top-up steps the trim towards EARLY's boundary and
-the code towards VBAT, and a trim step moves VC(Final) by only a few mV near
-the boundary. The efficiency is the lowest and the current the largest in
+the code towards VBAT. A trim step near the boundary also moves VC(Final), so
+the error at the settled pair depends on which trim each code settles on. The
+efficiency is the lowest and the current the largest in
 magnitude of the top-ups of the code pair and the top-up with EARLY set at the
 lower trim. A positive current is still flowing towards VC (an early trip), a
 negative one has reversed (a late trip). The worst current is always that of
@@ -281,7 +304,7 @@ from the shared lock. `make crossings` and `make records` are not part of CI.
 |---|---|
 | spice/ | one subcircuit a block, and the top `harvester.spice` that only wires them |
 | rtl/controller.sv | the calibration controller |
-| benches/ | ngspice decks (energize, bias, vc_low, ztrim for the zero-current comparator's trim, early for EARLY in its window), the whole-macro benches (topup.py, cycle.py, skip.py, guard.py, and on_time.py outside CI), the model bench (loop_model.py), the logic bench and reset test (logic.py), off-chip models and the controller's d_cosim wrapper |
+| benches/ | ngspice decks (energize, bias, vc_low, ztrim for the zero-current comparator's trim, early for EARLY in its window), the whole-macro benches (topup.py, cycle.py, skip.py, guard.py, and on_time.py outside CI), the model bench (loop_model.py) and its mid-code agreement (model_mid.py), the logic bench and reset test (logic.py), off-chip models and the controller's d_cosim wrapper |
 | model/ | the loop model: block runs for its parameters, the power-stage run, one top-up, the loop over cycles and the long records |
 | flow/ | the stock OpenROAD flow of the controller on sky130hd, its SDC and timing script |
 | layout/ | the gdstk scripts of the drawn energize comparator with its tap and of the zero-current comparator with its trim |
@@ -293,15 +316,20 @@ from the shared lock. `make crossings` and `make records` are not part of CI.
 
 ## CI time
 
-The whole `.ci/run` of 4bbc39a on a clean clone took 1261 s (21.0 minutes) of
-wall time on this 8-core machine, with 7752 CPU seconds (129 CPU-minutes) of
-user and system time, and exited 0, inside 30 minutes and 170 CPU-minutes.
-The benches' own CPU figures, in CPU-minutes: topup 63, model 16, cycle 10,
-vc_low 6, flow 4, skip 4, early 3, guard 3, energize 1, bias and logic under
-1. The searches made 44 top-ups (two reused) and none again. The planted
-faults took 4.3 minutes of wall time, and the drawn blocks' two
-configurations ran beside the whole macro's. The run of 817dfbc before it
-made the same 44 top-ups in 29.7 minutes and 162 CPU-minutes while two layout
+The whole `.ci/run` of 83af4cb on a clean clone took 1923 s (32.0 minutes) of
+wall time on this 8-core machine, with 12237 CPU seconds (204 CPU-minutes) of
+user and system time, and exited 0. That is past the 30 minutes and 170
+CPU-minutes that the run of 4bbc39a met (1261 s, 129 CPU-minutes). The
+benches' own CPU figures, in CPU-minutes: topup 96, model 25, cycle 15,
+vc_low 9, skip 7, model_mid 6, flow 6, early 5, guard 5, energize 2, bias
+and logic under 1. The searches made 45 top-ups (two reused) and none again,
+at 97 to 186 CPU seconds each against 70 to 112 in the run of 4bbc39a, so
+the same work costs this machine about 1.5 times the CPU time today. The
+clamp run and the mid-code agreement add about 7 of the 204 CPU-minutes
+(model_mid 6, and 11 to 16 s for each of the model bench's five clamp runs).
+The planted faults took 7.1 minutes of wall time, and the drawn blocks' two
+configurations ran beside the whole macro's. The run of 817dfbc, before
+4bbc39a, made the same 44 top-ups in 29.7 minutes and 162 CPU-minutes while two layout
 jobs shared the machine: a run's CPU time grows with the load beside it. The
 run of edcefd4 took 34.6 minutes and 187 CPU-minutes (topup 103), and the
 zero-current trim had taken the run of a19b648 to 80 minutes and 413
@@ -348,5 +376,6 @@ the VBAT ramp, whose corners had been put 500 ns apart. A top-up run now ends
 at a fixed time and the ramp's corners are 100 ns apart again. The cause
 inside ngspice was not found.
 
-No run on a 2-core machine was made. At 129 CPU-minutes a 2-core machine
-would need about 65 minutes for the simulations alone, inside CI's 120.
+No run on a 2-core machine was made. At the 204 CPU-minutes of the run of
+83af4cb a 2-core machine would need about 102 minutes for the simulations
+alone, which leaves little of CI's 120.
