@@ -825,6 +825,27 @@ def settled(early, late, name):
     return late
 
 
+# The bias with WAKE low, as the idle power stage sees it
+IDLE_BIAS = """* BIAS
+Vi_bias vbat bias_ctl 0
+Rwake wake 0 1k noisy=0
+Xbias bias_ctl 0 wake nbias pbias nfast pfast bias_ready bias
+Cw_nfast nfast 0 20f
+Cw_pfast pfast 0 20f
+"""
+
+
+def idle_stage():
+    """The power stage behind its own supply ammeters, with its outputs loaded."""
+    nodes = leakage_instance(netlist_ports("power_stage"))
+    outputs = "\n".join(f"Cw_{node} {node} 0 10f" for node in nodes if node.upper() in LEAKAGE_OUTPUTS)
+    return f"""* DUT
+Vi_power vbat power 0
+Vi_stage vbat stage_ctl 0
+Xpower {" ".join(nodes)} power_stage
+{outputs}"""
+
+
 def power_leakage(corner, workdir, remnant=None):
     """Currents from VBAT and out of VC in the two idle states, and the capacitance of VC and of the
     SW node that SD joins to it, as the remnant falls.
@@ -836,8 +857,6 @@ def power_leakage(corner, workdir, remnant=None):
     vdd = corner.vdd
     if remnant is None:
         remnant = vdd * (circuit.CVAR_MIN + circuit.C_VC) / (circuit.CVAR_MAX + circuit.C_VC)
-    nodes = leakage_instance(netlist_ports("power_stage"))
-    outputs = "\n".join(f"Cw_{node} {node} 0 10f" for node in nodes if node.upper() in LEAKAGE_OUTPUTS)
     spans = {window: f"from={start:g} to={stop:g}"
              for window, (start, stop) in zip(LEAKAGE_WINDOWS, (LEAKAGE_EARLY, LEAKAGE_LATE))}
 
@@ -865,13 +884,7 @@ def power_leakage(corner, workdir, remnant=None):
 
     text = f"""{header("power-stage leakage block run")}
 {rails(corner)}
-* BIAS
-Vi_bias vbat bias_ctl 0
-Rwake wake 0 1k noisy=0
-Xbias bias_ctl 0 wake nbias pbias nfast pfast bias_ready bias
-Cw_nfast nfast 0 20f
-Cw_pfast pfast 0 20f
-
+{IDLE_BIAS}
 * CONTROL
 * the comparators are off while idle and hold TRIP and ZERO low
 Vharvest harvest_src 0 {vdd}
@@ -889,11 +902,7 @@ Vi_sw vc lx 0
 Rlx lx sw {circuit.R_L + 2 * circuit.R_BOND:g} noisy=0
 Cpad_sw sw 0 {circuit.C_PAD:g}
 
-* DUT
-Vi_power vbat power 0
-Vi_stage vbat stage_ctl 0
-Xpower {" ".join(nodes)} power_stage
-{outputs}
+{idle_stage()}
 
 .control
 set num_threads=1
@@ -976,21 +985,13 @@ def sw_clamp(corner, workdir):
     SN opens. With SH open, VC's own leakage is some nA.
     """
     vdd = corner.vdd
-    nodes = leakage_instance(netlist_ports("power_stage"))
-    outputs = "\n".join(f"Cw_{node} {node} 0 10f" for node in nodes if node.upper() in LEAKAGE_OUTPUTS)
     resistors = harvester_bench.resistor_nodes((("xpower", "power_stage"),))
     data = Path(workdir) / "block_clamp.txt"
     ramp = [(0, vdd), (CLAMP_HOLD, vdd), (CLAMP_HOLD + CLAMP_DOWN, CLAMP_LOW),
             (2 * CLAMP_HOLD + CLAMP_DOWN, CLAMP_LOW), (2 * CLAMP_HOLD + CLAMP_DOWN + CLAMP_UP, vdd + CLAMP_ABOVE)]
     text = f"""{header("SW clamp and SD block run")}
 {rails(corner)}
-* BIAS
-Vi_bias vbat bias_ctl 0
-Rwake wake 0 1k noisy=0
-Xbias bias_ctl 0 wake nbias pbias nfast pfast bias_ready bias
-Cw_nfast nfast 0 20f
-Cw_pfast pfast 0 20f
-
+{IDLE_BIAS}
 * CONTROL
 * idle with SH open, as after a top-up until SH closes
 Rharvest harvest 0 1k noisy=0
@@ -1001,11 +1002,7 @@ Rzero zero 0 1k noisy=0
 Vvc vc 0 {vdd}
 Vsw sw 0 {pwl(ramp)}
 
-* DUT
-Vi_power vbat power 0
-Vi_stage vbat stage_ctl 0
-Xpower {" ".join(nodes)} power_stage
-{outputs}
+{idle_stage()}
 
 .control
 set num_threads=1
