@@ -70,6 +70,12 @@ signoff: build
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  [ $$config = $(CONFIG) ] || cat $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "verdicts, with each check that failed:"; \
+	for config in $(CONFIG) $(BLOCK_CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  awk '/^(FAIL|ERROR) / {show = 1; print; next} /^[^ ]/ {show = 0} show' $$log; \
+	  tail -n 1 $$log; \
 	done; exit $$status
 
 cycle: build

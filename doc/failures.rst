@@ -149,6 +149,19 @@ netlist at ss.
 - A met3 track pitch of 0.62 um broke the met3 spacing rule (13 errors in
   KLayout's deck and 16 in Magic's), because 0.34 um via pads on neighbouring
   tracks came 0.28 um apart. The pitch is 0.64 um.
+- The script drew a different layout in each run. It ordered the spine
+  columns by one key, VC first, and left the other nets in the order of a
+  Python set, which changes with the process's hash seed. Under seeds 0, 1 and
+  2 it drew three different sets of shapes, and two runs of the same commit's
+  extracted netlist differed in every coupling capacitor. The model bench at ff
+  read 20.7 mV on one tree and 19.5 mV on the next for the mid-code agreement,
+  with no change to any circuit, against 17.07 mV in an earlier CI run. The
+  clean-clone CI run of 06d25a7 failed on the CI machine in the whole macro's
+  configuration, and the same commit passed here; the tail of that log did not
+  show which check failed. The spine now orders the other nets by name, a test
+  draws both comparators under two hash seeds and compares their shapes, and
+  the signoff step ends with each configuration's verdict and its failed
+  checks. Earlier runs' figures each came from one of those layouts.
 
 Zero-current comparator
 -----------------------

@@ -528,7 +528,7 @@ def draw_channel(top, lower, upper, spine_x, y_low, labels, pitch):
     level, spans, count = tracks(lower, upper, spine_x)
     ys = {net: snap(y_low + MARGIN + pitch * t) for net, t in level.items()}
     direct = straight(lower, upper, spine_x)
-    for net in direct:
+    for net in sorted(direct):
         pins = [p for p in lower + upper if p[0] == net]
         low, ys[net] = min(p[2] for p in pins), max(p[2] for p in pins)
         xs = sorted({p[1] for p in pins})
@@ -594,8 +594,9 @@ def main():
         for net, *_ in lower + upper:
             seen.setdefault(net, set()).add(index)
     external = [f"CODE{k}" for k in range(5)] + [f"CODE{k}_B" for k in range(5)]
-    # VC nearest the core and TAP farthest, so that their tracks share the least run
-    spined = sorted({n for n, c in seen.items() if len(c) > 1} | set(PORTS) | set(external), key=lambda n: n != "VC")
+    # VC nearest the core and TAP farthest, so that their tracks share the least
+    # run; the others by name, so that every run draws the same spine
+    spined = sorted({n for n, c in seen.items() if len(c) > 1} | set(PORTS) | set(external), key=lambda n: (n != "VC", n))
     spined.append("TAP")
     core_right = max(r.bounds()[2] for r in rows)
     spined.remove("TRIP")
