@@ -297,6 +297,7 @@ def deck(corner, code, top_times, min_times, end, remnant, cvar_freq, cvar_tmax,
         for name, short, value in (("code", "cin", code), ("ztrim", "tin", trim)) for b in (4, 3, 2, 1, 0))
     saves = " ".join(VECTORS.values())
     string_saves = " ".join(f"v(xdut.{node})" for node in resistor_nodes())
+    string_nodeset = " ".join(f"v(xdut.{node})=0" for node in resistor_nodes())
     if depth is None:
         cvar = f"Xcvar vc_pkg 0 cvar cmax={cmax} cmin={cmin} freq={cvar_freq} tmax={cvar_tmax}"
     else:
@@ -385,6 +386,14 @@ Cztrim3 ztrim3 0 1p
 Cztrim2 ztrim2 0 1p
 Cztrim1 ztrim1 0 1p
 Cztrim0 ztrim0 0 1p
+
+* OPERATING POINT
+* Every supply is at 0 V at t = 0, and so is every res_xhigh_po node. Left to
+* itself, Newton took the guard divider's nodes to 1.4 kV there at ss, a root
+* of the kit model's negative-resistance region that no real resistor has. The
+* nodeset starts the operating point at 0 V and is then released. Like the step
+* cap, it is a numerical aid, not part of the design.
+.nodeset {string_nodeset}
 
 .control
 set num_threads=1

@@ -64,6 +64,15 @@ Cw_nfast nfast 0 20f
 Cw_pfast pfast 0 20f
 Cw_vc_low vc_low_l 0 10f
 
+* OPERATING POINT
+* Each trial starts from an operating point with VBAT on. In one tt mismatch
+* sample Newton's first direct iterations took a res_xhigh_po body past the
+* range of the kit model's expression (ngspice printed "2.50479e+199, 2 out
+* of range for ^") before it converged. noopiter starts with gmin stepping,
+* which keeps the iterates bounded; the figures of that sample moved by under
+* 0.1%. A numerical aid, not part of the design.
+.options noopiter
+
 .control
 set num_threads=1
 let vbat_v = @vcell[dc]

@@ -161,7 +161,9 @@ netlist at ss.
   show which check failed. The spine now orders the other nets by name, a test
   draws both comparators under two hash seeds and compares their shapes, and
   the signoff step ends with each configuration's verdict and its failed
-  checks. Earlier runs' figures each came from one of those layouts.
+  checks. Earlier runs' figures each came from one of those layouts. With
+  the spine fixed, the whole-macro runs at ss fell into the res_xhigh_po
+  model's false solution (Benches).
 
 Zero-current comparator
 -----------------------
@@ -540,6 +542,22 @@ Benches
   cycle run that stopped with "timestep too small", as the earlier such
   failures did, is made once more with the fine corners 0.5 ns apart. Any other
   ngspice failure still fails the bench.
+- With the energize comparator's spine fixed (Energize comparator layout), the
+  first clean-clone CI run failed 16 rows. Every whole-macro run at ss (topup,
+  cycle, model and model_mid, at 3.2 and 3.5 V) started with the guard
+  divider's guard_ref at 1396 V and guard_top at 1.65 V, from the operating
+  point at t = 0, where every supply is at 0 V, so the string check voided them.
+  Run by hand without signoff's start-up file (.spiceinit), the same deck
+  started at 0 V; with it, each of six runs started at 1396 V. Which line of
+  that file makes the difference was not looked for. Every whole-macro deck
+  now sets each res_xhigh_po node to 0 V with a nodeset for the operating
+  point, and the first two ss top-ups then started at 0 V.
+- In the same run, tt mismatch sample 8 of the VC-low deck printed "Error:
+  2.50479e+199, 2 out of range for ^" in its first operating point, and
+  signoff took the run as failed, though Newton went on to converge and the
+  bracket read 0.12 and 0.18 as in the other samples. Again and alone, the
+  deck gave the same line. With noopiter, which starts the operating point
+  with gmin stepping, it prints no error and its figures move by under 0.1%.
 
 Model
 -----
