@@ -169,7 +169,7 @@ at once.
 
 The guard's timer is an RC on res_xhigh_po, so its pulse is longest with slow
 devices, high passives and cold, and the peak it allows grows with VBAT. The
-sign-off holds the guarded peak at ff only (2.80 V in the CI run under
+sign-off holds the guarded peak at ff only (2.79 V in the CI run under
 Electrical characteristics). The guard bench (code 31 from an empty CVAR) was
 also run at the two crossings of the specification's ranges that bound it.
 
@@ -286,19 +286,19 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one CI run (``.ci/run`` on a clean clone of
-commit edcefd4, 2026-12-21), in which ``signoff run`` simulated the benches in
-ngspice 45 with the kit's sky130A models. The whole-macro runs are not exactly
-repeatable: the same deck has given figures a few mV and a few ns apart, and
-the latch's decision has differed with VC(Final) within about 20 mV of VBAT
-(Known limitations). "Extracted" means the drawn energize comparator
+commit 49da8a3, 2026-12-23), in which ``signoff run`` simulated the benches in
+ngspice 45 with the kit's sky130A models. Runs before 06f3e93 drew the
+energize comparator's spine in an order that changed from run to run, so an
+earlier run's figures belong to the wiring that it drew (doc/failures.rst,
+Energize comparator layout). The latch's decision can differ from VC(Final)
+within about 20 mV of VBAT (Known limitations). "Extracted" means the drawn
+energize comparator
 with its tap and the drawn zero-current comparator with its trim, extracted
 with capacitance. "Schematic" means the
 other blocks as schematics with junction areas and estimated wire loads, the
 controller running in Icarus through d_cosim, and the off-chip parts of the
 application circuit below. "Model" means model/ in Python with every parameter
-taken from block runs at the same corner in the same run. The model rows, and
-the model figures in the second table, are from the clean-clone CI run of
-83af4cb (2026-12-22), after the model gained SW's ring after SN opens.
+taken from block runs at the same corner in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -313,32 +313,32 @@ the model figures in the second table, are from the clean-clone CI run of
        pair on one trim of EARLY's boundary; the loops can also settle with
        the trims swapped, which this figure does not cover
      - at most 100 mV
-     - 43.6 / 21.0 / 30.2 mV
+     - 43.9 / 19.9 / 30.8 mV
      - schematic, extracted comparator
      - topup
    * - The same, untrimmed offsets, 8 samples at tt
      - at most 100 mV
-     - 22.2 to 56.1 mV
+     - 21.9 to 52.5 mV
      - schematic, extracted comparator
      - topup
    * - Top-up efficiency with gate drive, VBAT 3.5 V
      - at least 76% (stretch 82%)
-     - 91.40 / 91.43 / 91.16%
+     - 91.43 / 91.47 / 91.15%
      - schematic, extracted comparator
      - topup
    * - Harvested energy over dC VBAT^2
      - at least 95%
-     - 99.97 / 99.22 / 98.35%
+     - 100.00 / 99.23 / 98.40%
      - schematic, extracted comparator
      - cycle
    * - Average control current over one cycle, VBAT 3.5 V
      - at most 100 nA
-     - 66.1 nA at tt
+     - 67.0 nA at tt
      - schematic, extracted comparator
      - cycle
    * - Net energy of one whole cycle
      - above 0 nJ
-     - 0.944 / 0.776 / 1.232 nJ
+     - 0.941 / 0.777 / 1.232 nJ
      - schematic, extracted comparator
      - cycle
    * - Energize comparator delay, 100 mV overdrive, slow corner
@@ -358,12 +358,12 @@ the model figures in the second table, are from the clean-clone CI run of
      - bias
    * - Net gain per cycle at the settled code, VBAT 3.5 V
      - at least 0.1 nJ (stretch 0.5 nJ)
-     - 0.932 / 0.938 / 0.863 nJ
+     - 0.936 / 0.927 / 0.882 nJ
      - model
      - model
    * - abs(VC(Final) of the model - VC(Final) of the transistors)
      - at most 40 mV
-     - 2.57 / 1.48 / 9.32 mV at the topup bench's start code and trim
+     - 2.55 / 1.29 / 8.01 mV at the topup bench's start code and trim
      - model against schematic, extracted comparator
      - model
    * - Failed checks of the logic bench
@@ -383,7 +383,7 @@ the model figures in the second table, are from the clean-clone CI run of
      - flow
    * - Worst setup or hold slack, 5% derate, slow / fast
      - at least 0 ns
-     - 1.022 / 0.312 ns (both hold), with every clock-domain crossing bounded
+     - 0.987 / 0.313 ns (both hold), with every clock-domain crossing bounded
      - sky130hd, OpenROAD
      - flow
 
@@ -402,9 +402,9 @@ The project adds rows of its own, all met in that run:
 - the bias: BIAS_READY rises 27.8 / 32.5 / 22.9 us after the bias core has
   settled within 5% (at least 0 us);
 - the zero-current trim: top-up efficiency at each tt mismatch sample's
-  settled code and trim is 91.27 to 91.39% (at least 90%; 82.48% at worst untrimmed
+  settled code and trim is 91.28 to 91.42% (at least 90%; 82.48% at worst untrimmed
   in the run of 2add5b2), the current left in LX when SN opens at the settled
-  code and trim is 0.83 / 1.15 / 1.23 mA at tt / ss / ff (within 1.5 mA), ZTRIM steps by
+  code and trim is 0.81 / 1.16 / 1.19 mA at tt / ss / ff (within 1.5 mA), ZTRIM steps by
   one towards EARLY after every top-up of every search, and the upper settled
   trim is 9 to 17 over the corners and samples (2 to 30);
 - the first decision after a warm reset is ignored in every top-up of every
@@ -415,10 +415,9 @@ The project adds rows of its own, all met in that run:
 - the drawn zero-current comparator trips at -0.35 mA at mid-trim at ss
   (-6 to 2 mA), and its static trip steps by at least 0.19 mA between
   adjacent trims at tt, ss and ff (at least 0.1 mA);
-- the model agrees with the transistors on VC(Final) within 4.10 / 1.21 /
-  17.07 mV at code 16 and trim 16 from a reset at CVAR(min), where the first
-  counted decision after power-up is taken (at most 40 mV, model_mid bench,
-  CI run of 83af4cb).
+- the model agrees with the transistors on VC(Final) within 2.73 / 0.96 /
+  13.81 mV at code 16 and trim 16 from a reset at CVAR(min), where the first
+  counted decision after power-up is taken (at most 40 mV, model_mid bench).
 
 In that run all three configurations end SIGNOFF PASS. The six planted faults (a pair finger on VC and a tail
 width in the drawn energize comparator, two trim bits swapped in the drawn
@@ -445,7 +444,7 @@ The benches also print the following figures, which no row holds.
      - 0.914 / 0.836 / 1.060 V
      - schematic (topup)
    * - LX current when SN opens, upper settled trim (EARLY clear)
-     - 0.83 / 1.15 / 1.23 mA (-0.22 to 1.26 over the tt samples)
+     - 0.81 / 1.16 / 1.19 mA (-0.20 to 1.22 over the tt samples)
      - schematic (topup)
    * - Power-stage leakage from VBAT, SH closed / open
      - 0.60 / 0.05 nA at tt, 21.5 / 0.54 nA at ff
@@ -464,16 +463,16 @@ The benches also print the following figures, which no row holds.
      - about 7 ns at tt
      - schematic (power-stage run)
    * - LX current left when SN opens, worst of the settled trim pair
-     - 1.07 / 0.75 / 1.51 mA
+     - 1.07 / 0.76 / 1.51 mA
      - model
    * - Average control current
-     - 61.3 / 64.2 / 75.1 nA
+     - 59.5 / 63.8 / 75.1 nA
      - model
    * - Peak inductor current
-     - 14.7 mA at tt
+     - 14.8 mA at tt
      - schematic (topup)
 
-The model's control current at tt is 5.0 nA below the cycle bench's (66.3 nA
+The model's control current at tt is 7.5 nA below the cycle bench's (67.0 nA
 in the same run). It counts the bias, each block's charge during the wake
 from the power-stage run, and the shifters' charge from their own run. The
 controller's own gates run in Icarus and are not counted, in the cycle bench
@@ -525,7 +524,7 @@ Typical curves
    pair in its own ring. Made by tools/plot_layout.py from
    build/gds/energize_comparator.gds.
 
-The records were made by ``make records`` on the tree of commit 617635a,
+The records were made by ``make records`` on the tree of commit 49da8a3,
 which ran the model bench at tt, ss and ff and at VBAT 3.2, 3.5, 3.8 and
 4.1 V (tt devices and temperature), and model.records wrote records.txt. Each
 cold start and each VBAT record starts from power-up with an empty CVAR, whose
@@ -544,21 +543,22 @@ included.
    * - Cold start at tt, ss, ff
      - 14-15, 14-15 / 13-14, 17-18 / 14-15, 7-8
      - 4 / 4, 4 / 4, 7 / 5
-     - 0.939 / 0.767 / 1.227 nJ
+     - 0.936 / 0.761 / 1.228 nJ
    * - VBAT 3.2 / 3.5 / 3.8 / 4.1 V
      - 14-15 / 14-15 / 13-14 / 13-14
      - 4 / 4 / 4 / 8 (code)
-     - 0.772 / 0.939 / 1.122 / 1.317 nJ
+     - 0.772 / 0.936 / 1.108 / 1.318 nJ
    * - CVAR(max) 300 / 375 / 450 pF at 3.5 V
      - 17-18 / 14-15 / 12-13
      -
-     - 0.486 / 0.858 / 1.240 nJ
+     - 0.482 / 0.855 / 1.237 nJ
 
 The first counted decision is taken at code 16 and mid trim. At tt and ss,
 and at 3.2 to 3.8 V, it says above and the code settles within four cycles.
 At ff, and at tt and 4.1 V, the mid trim trips late, SP returns charge from
-CVAR to the cell after SN opens, and VC(Final) ends 146 mV (ff) and 29 mV (tt
-and 4.1 V) below VBAT. The code then steps up to 24 and walks back one code
+CVAR to the cell after SN opens, and the model's VC(Final) ends 148 mV (ff,
+model_mid bench in the CI run above) and 30 mV (tt and 4.1 V, the same bench
+run alone on that tree) below VBAT. The code then steps up to 24 and walks back one code
 at a time while the trim settles, through codes 16, 16, 24, 20, 18, 17, 16,
 15 and 14 at ff, where the trim settles two cycles before the code. In the
 settled cycles of every record, abs(VC(Final) - VBAT) stays under 47 mV.
@@ -673,11 +673,12 @@ Known limitations
   -0.23 V at ss with no current left in LX; at ss the margin is small. SD
   closing about 4 ns after SN lets SW ring from 40 mV (tt) to 220 mV (ff) away
   from VC at the strobe, against 9 mV before. VC moves by under 1.1 mV between
-  the strobe and SH closing. In that window LX reverses to 1.3 to 1.8 mA, and
-  once SD closes that current returns through SD and lifts SW 0.5 to 0.7 V
-  above VBAT, onto SP's drain diode, for about 20 ns (settled top-ups at tt,
-  ss and ff in the CI run above): at most about 15 pC a top-up, against the
-  0.6 nC of a full swing with SH open (design review case 16).
+  the strobe and SH closing. In that window LX reverses to 1.0 to 1.9 mA, and
+  once SD closes that current returns through SD and lifts SW 0.5 to 0.8 V
+  above VBAT, onto SP's drain diode, for 12 to 28 ns (more than 0.3 V above
+  VBAT, settled top-ups at tt, ss and ff in the CI run above). The reversed
+  current carries 19 to 43 pC a top-up in all, against the 0.6 nC of a full
+  swing with SH open (design review case 16).
 - **Latch.** After a high decision its threshold lies 19 mV above its
   threshold after a low one at ff, 7 mV at tt and within 1 mV at ss (model
   bench, 20 us of reset before each strobe), so it leans away from its last
@@ -713,13 +714,16 @@ Known limitations
   and lifts SW to 5.14 V, onto SP's drain diode, for about 60 ns (about
   150 pC), and -5.9 mA (about 320 pC) from a normal remnant, until the trim
   loop has moved (doc/crossings.rst).
-- **Simulation spread.** The whole-macro runs are not exactly repeatable. The
-  controller runs in Icarus beside ngspice, and the same deck has given SP's
-  turn-on 13 ns apart and VC(Final) a few mV apart. At trtol 7 the latch's
-  first decision after power-up disagreed with VC(Final) by up to 19 mV in the
-  CI runs (up to 5.7 mV at trtol 1), which can move a settled code pair by one
-  code: at ss the pair lands on 12-13 in some runs and 13-14 in others, and the
-  VC(Final) error figure with it (doc/failures.rst, Benches).
+- **Simulation spread.** The controller runs in Icarus beside ngspice. One
+  deck, run twice, once gave SP's turn-on 13 ns apart and VC(Final) a few mV
+  apart (doc/failures.rst, Benches), while two runs of the model_mid bench at
+  ff from empty caches gave the same figures. Until 06f3e93 each run also drew
+  its own spine in the energize comparator, which moved every figure that
+  uses its extracted netlist. At trtol 7 the latch can decide against
+  VC(Final) by some tens of mV (31.4 mV in the first top-up at ss and 3.5 V
+  of the CI run above, which the bench made again with finer corners). A
+  wrong decision inside the bench's 25 mV margin can move a settled code pair
+  by one code, and the VC(Final) error figure with it.
 - **Controller leakage.** The controller's gates run in Icarus, so no
   transistor run counts their leakage. The flow bench sums it over the 234
   logic cells of the routed netlist from the kit's Liberty: 1.05 nW in

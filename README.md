@@ -33,7 +33,7 @@ Harvesters" (sections III to V) to the g5v0d10v5 devices of sky130A.
 ## Results
 
 The figures below come from one clean-clone CI run (`.ci/run` with an empty
-HOME on a fresh clone of commit edcefd4, 2026-12-21, on this 8-core machine),
+HOME on a fresh clone of commit 49da8a3, 2026-12-23, on this 8-core machine),
 simulated in ngspice 45 with the kit's sky130A models by `signoff run` on the
 three configurations in signoff/. The energize comparator with its tap and the
 zero-current comparator with its trim are drawn, and every bench simulates
@@ -44,27 +44,27 @@ of benches/offchip.spice, and a top-up starts from a reset at CVAR(min) half a
 vibration period earlier. The corners are tt (3.5 V, 27 C), ss (3.2 V, 0 C,
 high resistors and capacitors) and ff (4.1 V, 70 C, low). Mismatch is 8 seeded
 samples at tt. The model rows come from model/ in Python, whose parameters the
-model bench takes from block runs at the same corner in the same run. The
-three model rows are from the clean-clone CI run of 83af4cb (2026-12-22),
-after the model gained SW's ring after SN opens, and the other rows are from
-the run of edcefd4. The
-whole-macro runs are not exactly repeatable (doc/failures.rst, Benches): the
-same deck has given figures a few mV and a few ns apart.
+model bench takes from block runs at the same corner in the same run. Runs
+before 06f3e93 drew the energize comparator's spine in an order that changed
+from run to run, so each earlier run's figures belong to the wiring that it
+drew (doc/failures.rst, Energize comparator layout). One earlier case of the
+same deck giving different figures in two runs is in doc/failures.rst,
+Benches.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| VC(Final) error at the settled code and trim, each code of the pair on one trim of EARLY's boundary; the loops can also settle with the trims swapped, which this figure does not cover | at most 100 mV | 43.6 / 21.0 / 30.2 mV | tt / ss / ff | schematic, extracted comparators | topup |
-| VC(Final) error, untrimmed offsets, trimmed zero-current comparator | at most 100 mV | 22.2 to 56.1 mV | tt, 8 samples | schematic, extracted comparators | topup |
-| Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.40 / 91.43 / 91.16% | tt / ss / ff | schematic, extracted comparators | topup |
-| Top-up efficiency at each sample's settled code and trim (own row) | at least 90% | 91.27 to 91.39% | tt, 8 samples | schematic, extracted comparators | topup |
-| LX current when SN opens, settled code and trim (own row) | -1.5 to 1.5 mA | 0.83 / 1.15 / 1.23 mA | tt / ss / ff | schematic, extracted comparators | topup |
+| VC(Final) error at the settled code and trim, each code of the pair on one trim of EARLY's boundary; the loops can also settle with the trims swapped, which this figure does not cover | at most 100 mV | 43.9 / 19.9 / 30.8 mV | tt / ss / ff | schematic, extracted comparators | topup |
+| VC(Final) error, untrimmed offsets, trimmed zero-current comparator | at most 100 mV | 21.9 to 52.5 mV | tt, 8 samples | schematic, extracted comparators | topup |
+| Top-up efficiency with gate drive, VBAT 3.5 V | at least 76% (stretch 82%) | 91.43 / 91.47 / 91.15% | tt / ss / ff | schematic, extracted comparators | topup |
+| Top-up efficiency at each sample's settled code and trim (own row) | at least 90% | 91.28 to 91.42% | tt, 8 samples | schematic, extracted comparators | topup |
+| LX current when SN opens, settled code and trim (own row) | -1.5 to 1.5 mA | 0.81 / 1.16 / 1.19 mA | tt / ss / ff | schematic, extracted comparators | topup |
 | ZTRIM after each top-up is the loaded trim stepped towards EARLY (own row) | 1 | 1 | tt, ss, ff, 8 samples | schematic, controller in Icarus | topup |
-| Upper trim of the settled pair (own row) | 2 to 30 | 14 / 17 / 9 (10 to 17 over the samples) | tt / ss / ff | schematic, extracted comparators | topup |
+| Upper trim of the settled pair (own row) | 2 to 30 | 14 / 17 / 9 (9 to 17 over the samples) | tt / ss / ff | schematic, extracted comparators | topup |
 | CODE after each top-up of the search equals the loaded code (own row) | 1 | 1 | tt, ss, ff, 8 samples | schematic, controller in Icarus | topup |
 | EARLY with 0 mA, 1 mA and -3 mA left in LX (own rows) | 0, 1, 0 | 0, 1, 0 | tt | schematic | early |
-| Harvested energy over dC VBAT^2 | at least 95% | 99.97 / 99.22 / 98.35% | tt / ss / ff | schematic, extracted comparators | cycle |
-| Net energy of one cycle | at least 0 nJ | 0.944 / 0.776 / 1.232 nJ | tt / ss / ff | schematic, extracted comparators | cycle |
-| Average control current, with the controller's gates in Icarus (their leakage below) | at most 100 nA | 66.1 nA (65.2 at ss, 84.3 at ff) | tt | schematic, extracted comparators | cycle |
+| Harvested energy over dC VBAT^2 | at least 95% | 100.00 / 99.23 / 98.40% | tt / ss / ff | schematic, extracted comparators | cycle |
+| Net energy of one cycle | at least 0 nJ | 0.941 / 0.777 / 1.232 nJ | tt / ss / ff | schematic, extracted comparators | cycle |
+| Average control current, with the controller's gates in Icarus (their leakage below) | at most 100 nA | 67.0 nA (65.2 at ss, 84.4 at ff) | tt | schematic, extracted comparators | cycle |
 | VC_LOW after the first top-up of the cycle run, from an empty CVAR (own row) | 1 | 1 / 1 / 1 | tt / ss / ff | schematic, extracted comparators | cycle |
 | Energize comparator delay, 100 mV overdrive | at most 6 ns | 5.24 / 4.81 ns | ss, code 0 / 31 | extracted | energize |
 | Zero-current trip at mid-trim, macro's slope (own row) | -6 to 2 mA | -0.35 mA | ss | extracted | ztrim |
@@ -72,13 +72,13 @@ same deck has given figures a few mV and a few ns apart.
 | Bias start-up from the VBAT ramp | at most 200 us | 44.3 / 50.9 / 38.7 us | tt / ss / ff | schematic | bias |
 | Peak return ratio of the bias loop | at most 0.8 | 0.31 / 0.30 / 0.32 | tt / ss / ff | schematic | bias |
 | BIAS_READY after the bias core has settled within 5% (own row) | at least 0 us | 27.8 / 32.5 / 22.9 us | tt / ss / ff | schematic | bias |
-| Net gain per cycle at the settled code and trim, VBAT 3.5 V | at least 0.1 nJ (stretch 0.5 nJ) | 0.932 / 0.938 / 0.863 nJ | tt / ss / ff | model | model |
-| VC(Final) of the model against the transistors, at the topup bench's start code and trim | at most 40 mV | 2.57 / 1.48 / 9.32 mV | tt / ss / ff | model, schematic | model |
-| The same at code 16 and trim 16 from a reset at CVAR(min), where the first counted decision after power-up is taken (own row) | at most 40 mV | 4.10 / 1.21 / 17.07 mV | tt / ss / ff | model, schematic | model_mid |
+| Net gain per cycle at the settled code and trim, VBAT 3.5 V | at least 0.1 nJ (stretch 0.5 nJ) | 0.936 / 0.927 / 0.882 nJ | tt / ss / ff | model | model |
+| VC(Final) of the model against the transistors, at the topup bench's start code and trim | at most 40 mV | 2.55 / 1.29 / 8.01 mV | tt / ss / ff | model, schematic | model |
+| The same at code 16 and trim 16 from a reset at CVAR(min), where the first counted decision after power-up is taken (own row) | at most 40 mV | 2.73 / 0.96 / 13.81 mV | tt / ss / ff | model, schematic | model_mid |
 | Failed checks of the logic bench | 0 | 0 of 5234 | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | RTL in Icarus | logic |
 | Routing and antenna violations | 0 | 0 | | stock OpenROAD flow, sky130hd | flow |
-| Worst slack with a 5% derate, crossings timed | at least 0 ns | 1.022 / 0.312 ns | slow / fast | stock OpenROAD flow, sky130hd | flow |
+| Worst slack with a 5% derate, crossings timed | at least 0 ns | 0.987 / 0.313 ns | slow / fast | stock OpenROAD flow, sky130hd | flow |
 | Wake length after a skipped top-up (own row) | at most 2 us | 0.31 us | tt | schematic, extracted comparators | skip |
 | Control current over a skipped cycle (own row) | at most 100 nA | 42.0 nA | tt | schematic, extracted comparators | skip |
 | Code step at a skip after a counted top-up (own row) | exactly 0 | 0 | tt | schematic, controller in Icarus | skip |
@@ -108,7 +108,7 @@ buffers for ZTRIM, and the larger controller, whose leakage is not in the row.
 The VC-low threshold deck runs two trials, at 0.12 and 0.18 of VBAT, and
 steps outwards only from a side that misses, so each figure is an edge of the
 bracket that holds the threshold. It also reports the guard's charge from
-VBAT_CTL in the trial that leaves VC_LOW clear: 0.55 pC at tt (0.71 nA
+VBAT_CTL in the trial that leaves VC_LOW clear: 0.55 pC at tt (0.72 nA
 averaged over a cycle). The bias bench shows BIAS_READY rising 27.8 / 32.5 /
 22.9 us after the bias core has settled within 5%: the ready detector trips
 during the start-up overshoot, and its 30 us RC sets the order.
@@ -139,35 +139,35 @@ part of the design. With corners 500 ns apart a faulted top-up stalled where
 the reset switch closes (doc/failures.rst, Benches).
 
 The model's net gain at the cycle bench's own code and the model's settled
-trim, beside the cycle bench at its loaded code and trim (CI run of 83af4cb):
+trim, beside the cycle bench at its loaded code and trim (same run):
 
 | Corner | Code | Cycle bench (schematic) | Model |
 |---|---|---|---|
-| tt | 14 | 0.943 nJ (trim 14) | 0.935 nJ (trim 14) |
-| ss | 13 | 0.777 nJ (trim 17) | 0.762 nJ (trim 18) |
-| ff | 14 | 1.233 nJ (trim 10) | 1.232 nJ (trim 8) |
+| tt | 14 | 0.941 nJ (trim 14) | 0.940 nJ (trim 14) |
+| ss | 13 | 0.777 nJ (trim 17) | 0.764 nJ (trim 18) |
+| ff | 14 | 1.232 nJ (trim 10) | 1.232 nJ (trim 8) |
 
 The model bench starts both loops as the chip starts after power-up, from an
 empty CVAR whose guarded top-up steps neither loop, so the first counted
 decision is taken at code 16 and mid trim. In the same run the code stays in
 its settled pair after 4 / 4 / 7 cycles and the trim after 4 / 4 / 5 at tt /
 ss / ff, the guarded top-up included, with the code pair 14-15 / 13-14 /
-14-15 and the trim pair 13-14 / 17-18 / 7-8, against 14-15 / 13-14 / 13-14
+14-15 and the trim pair 13-14 / 17-18 / 7-8, against 14-15 / 13-14 / 14-15
 and 13-14 / 16-17 / 8-9 in the topup bench. At tt and ss both loops settle
 together. At ff the mid trim trips about eight codes late, and the first
 counted decision says below, so the code steps up to 24 and walks back one
 code at a time while the trim settles: codes 16 (guarded), 16, 24, 20, 18,
 17, 16, 15, 14 and trims 16, 16, 8, 4, 6, 7, 8, 7, 8.
 
-The model takes the current at which EARLY sets (0.73 / 0.60 / 1.03 mA) from
+The model takes the current at which EARLY sets (0.73 / 0.59 / 1.03 mA) from
 its own run of the power stage with the comparator, and the comparator's
 threshold at all 32 trims from one block run. After SN opens it rings SW
 through SN's body diode, SP's reverse conduction and SD until the strobe,
 with their currents from a block run of the idle power stage (SW ramped from
 -0.9 V to VBAT + 1.2 V, VC at VBAT) and SD's closing and the strobe timed
-from the power-stage run (SD closes 3.7 / 5.0 / 2.8 ns after SN opens). A
+from the power-stage run (SD closes 3.7 / 4.9 / 2.8 ns after SN opens). A
 late trip returns charge from CVAR to the cell there: at code 16 and trim 16
-at ff, with -4.5 mA left in LX, 67 pC in the model and VC(Final) 147 mV
+at ff, with -4.5 mA left in LX, 67 pC in the model and VC(Final) 148 mV
 below VBAT. It counts the power stage's VBAT leakage with SH closed and open
 for its half period each, the latch's memory of its previous decision as
 hysteresis (7 / -1 / 19 mV), and starts each cycle from the remnant of the
@@ -188,15 +188,15 @@ redesigned between the two runs, so a sample's offset is not the same part's:
 
 | Sample | Settled codes | Settled trims | VC(Final) error | Efficiency | LX at SN off | Untrimmed efficiency | Untrimmed LX |
 |---|---|---|---|---|---|---|---|
-| nominal | 14-15 | 13-14 | 43.6 mV | 91.40% | 0.83 mA | 91.09% | 1.49 mA |
-| 1 | 13-14 | 15-16 | 35.8 mV | 91.31% | 1.47 mA | 91.45% | -0.10 mA |
-| 2 | 11-12 | 9-10 | 56.1 mV | 91.33% | 0.68 mA | 82.78% | -5.90 mA |
-| 3 | 14-15 | 10-11 | 46.2 mV | 91.39% | 0.68 mA | 90.50% | -2.11 mA |
-| 4 | 13-14 | 13-14 | 30.2 mV | 91.34% | 0.74 mA | 91.43% | 0.29 mA |
-| 5 | 14-15 | 16-17 | 32.0 mV | 91.28% | 0.90 mA | 87.62% | 4.87 mA |
-| 6 | 14-15 | 13-14 | 22.2 mV | 91.39% | 0.72 mA | 82.48% | 8.40 mA |
-| 7 | 13-14 | 14-15 | 52.2 mV | 91.27% | 1.26 mA | 91.37% | -0.73 mA |
-| 8 | 13-14 | 13-14 | 36.7 mV | 91.37% | 0.73 mA | 91.33% | 0.92 mA |
+| nominal | 14-15 | 13-14 | 43.9 mV | 91.43% | 0.81 mA | 91.09% | 1.49 mA |
+| 1 | 13-14 | 15-16 | 35.4 mV | 91.30% | 1.47 mA | 91.45% | -0.10 mA |
+| 2 | 12-13 | 8-9 | 32.6 mV | 91.39% | 1.64 mA | 82.78% | -5.90 mA |
+| 3 | 14-15 | 9-10 | 52.5 mV | 91.40% | 0.96 mA | 90.50% | -2.11 mA |
+| 4 | 13-14 | 13-14 | 29.6 mV | 91.34% | 0.78 mA | 91.43% | 0.29 mA |
+| 5 | 14-15 | 16-17 | 32.3 mV | 91.42% | 0.81 mA | 87.62% | 4.87 mA |
+| 6 | 14-15 | 13-14 | 21.9 mV | 91.39% | 0.77 mA | 82.48% | 8.40 mA |
+| 7 | 13-14 | 14-15 | 51.8 mV | 91.28% | 1.22 mA | 91.37% | -0.73 mA |
+| 8 | 12-13 | 13-14 | 49.3 mV | 91.38% | 0.73 mA | 91.33% | 0.92 mA |
 
 The settled trims are the pair at which EARLY turns from set (the lower
 trim) to clear, and the settled codes are a pair of adjacent codes with both
@@ -211,16 +211,15 @@ negative one has reversed (a late trip). The worst current is always that of
 the lower trim, where EARLY is set: about EARLY's threshold (0.43 to 0.75 mA)
 plus one trim step (0.5 to 1.2 mA, largest at the early end of the range,
 where ff settles). The top-up with EARLY set at the lower trim can lie a few
-codes from the pair, where the LX current falls at another rate. On one trim
-the residual also moves with the code (0.49 to 0.68 mA from code 13 to 11 at
-trim 9 in sample 2), so EARLY can differ between codes on one trim, and the
-search in sample 2 took seven top-ups. There the latch decided above with VC(Final)
-11.8 mV below VBAT at code 12, so the pair settled one code lower (11-12) and
-its VC(Final) error reads 56.1 mV.
+codes from the pair, where the LX current falls at another rate (in sample 2,
+1.64 mA at code 16 on trim 8, against 0.52 and 0.57 mA at codes 13 and 12 on
+trim 9). In sample 8 the latch decided above with VC(Final) 4.1 mV below VBAT
+at code 13, inside its offset and memory, so the pair settled one code lower
+(12-13) and its VC(Final) error reads 49.3 mV, against 36.7 mV at code 14.
 
 Beside the rows, the benches print the figures that the design review asked
 for. At tt the top-up settles at codes 14 and 15 and trims 13 and 14 with a
-peak inductor current of 14.8 mA, VC moves by 0.17 mV (1.03 mV at ff)
+peak inductor current of 14.8 mA, VC moves by 0.18 mV (1.04 mV at ff)
 between the strobe and SH closing, and the first cycle after the ramp, from an
 empty CVAR and limited by the VC-low guard, returns 86% of dC VBAT^2 at
 a net gain of 0.72 nJ. In the skip run the remnant starts above the tap, the
@@ -233,7 +232,8 @@ The plot (doc/topup_tt.png, made by tools/plot_topup.py from the tt run of the
 topup bench in the CI run above) shows one top-up at the settled code 14 and
 trim 14. After SN opens, LX reverses to about 1.5 mA in the 3.7 ns before SD
 closes, and that current then lifts SW to 4.2 V (0.7 V above VBAT, onto SP's
-drain diode) for about 20 ns while SD damps it.
+drain diode); SW stays more than 0.5 V above VBAT for about 13 ns while SD
+damps it.
 
 ![Energize comparator layout](doc/energize_comparator_layout.png)
 
@@ -316,18 +316,20 @@ from the shared lock. `make crossings` and `make records` are not part of CI.
 
 ## CI time
 
-The whole `.ci/run` of 83af4cb on a clean clone took 1923 s (32.0 minutes) of
-wall time on this 8-core machine, with 12237 CPU seconds (204 CPU-minutes) of
-user and system time, and exited 0. That is past the 30 minutes and 170
-CPU-minutes that the run of 4bbc39a met (1261 s, 129 CPU-minutes). The
-benches' own CPU figures, in CPU-minutes: topup 96, model 25, cycle 15,
-vc_low 9, skip 7, model_mid 6, flow 6, early 5, guard 5, energize 2, bias
-and logic under 1. The searches made 45 top-ups (two reused) and none again,
-at 97 to 186 CPU seconds each against 70 to 112 in the run of 4bbc39a, so
-the same work costs this machine about 1.5 times the CPU time today. The
-clamp run and the mid-code agreement add about 7 of the 204 CPU-minutes
-(model_mid 6, and 11 to 16 s for each of the model bench's five clamp runs).
-The planted faults took 7.1 minutes of wall time, and the drawn blocks' two
+The whole `.ci/run` of 49da8a3 on a clean clone took 1698 s (28.3 minutes) of
+wall time on this 8-core machine, with 11069 CPU seconds (184 CPU-minutes) of
+user and system time, and exited 0. That is past the 170 CPU-minutes that the
+run of 4bbc39a met (1261 s, 129 CPU-minutes), and inside its 30 minutes. The
+benches' own CPU figures, in CPU-minutes: topup 90, model 23, cycle 12,
+vc_low 8, flow 6, skip 6, model_mid 5, early 5, guard 4, energize 2, bias
+and logic under 1. The searches made 42 top-ups (two reused), and one of
+them, the first at ss and 3.5 V, was made again with finer corners after its
+latch decided against VC(Final) (499 CPU seconds for both tries). The others
+took 96 to 169 CPU seconds each, against 70 to 112 in the run of 4bbc39a, so
+the same work costs this machine about 1.4 times the CPU time now. The clamp
+run and the mid-code agreement add about 7 CPU-minutes (model_mid 5, and 11
+to 16 s for each of the model bench's five clamp runs).
+The planted faults took 5.2 minutes of wall time, and the drawn blocks' two
 configurations ran beside the whole macro's. The run of 817dfbc, before
 4bbc39a, made the same 44 top-ups in 29.7 minutes and 162 CPU-minutes while two layout
 jobs shared the machine: a run's CPU time grows with the load beside it. The
@@ -376,6 +378,6 @@ the VBAT ramp, whose corners had been put 500 ns apart. A top-up run now ends
 at a fixed time and the ramp's corners are 100 ns apart again. The cause
 inside ngspice was not found.
 
-No run on a 2-core machine was made. At the 204 CPU-minutes of the run of
-83af4cb a 2-core machine would need about 102 minutes for the simulations
+No run on a 2-core machine was made. At the 184 CPU-minutes of the run of
+49da8a3 a 2-core machine would need about 92 minutes for the simulations
 alone, which leaves little of CI's 120.
