@@ -389,10 +389,10 @@ Cztrim0 ztrim0 0 1p
 
 * OPERATING POINT
 * Every supply is at 0 V at t = 0, and so is every res_xhigh_po node. Left to
-* itself, Newton took the guard divider's nodes to 1.4 kV there at ss, a root
-* of the kit model's negative-resistance region that no real resistor has. The
-* nodeset starts the operating point at 0 V and is then released. Like the step
-* cap, it is a numerical aid, not part of the design.
+* itself, Newton took the guard divider's middle node to 1.4 kV there at ss,
+* a root of the kit model's negative-resistance region that no real resistor
+* has. The nodeset starts the operating point at 0 V and is then released.
+* Like the step cap, it is a numerical aid, not part of the design.
 .nodeset {string_nodeset}
 
 .control
